@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+Controller bits reversed in co-simulation
+   With the wrapper's vectors wired least significant bit first, the trim search ended at code 31
+   for a 7 mV offset. d_cosim hands over the first node of an XSPICE vector as the most significant
+   bit. The wrapper now maps ``in[2]`` to the clock and ``out[8]`` to HOLD.
+
+Load switch operating point failed
+   The first loadswitch bench stopped with "timestep too small" at the operating point, and every
+   node came out as NaN. Nodes that only gates and switched-off devices reach (the timer bias when
+   idle) gave the PSP models no DC path. The simulator option ``rshunt=1e12`` is set for every run.
+   It adds 3 pA at 3 V to a node, far below the standby budget.
+
+HOLD release delay stuck halfway
+   The delay capacitor was discharged by the timer bias, which the same delay switched off once it
+   crossed the inverter threshold. The node then sat near 1.2 V and the long inverter behind it drew
+   1 uA. An NMOS gated by the bias enable now finishes the discharge.
+
+Power-on reset threshold follows the thin NMOS threshold
+   With the sense divider at 0.4 of VOUT the reset released at 0.6 V. At 0.3 of VOUT a DC sweep gave
+   0.69 V at tt and 1.08 V at ss_cold, and at ff_hot the detector never asserted, so the reset pulse
+   is only the release RC time there. The detector now compares VOUT with VREF less about
+   0.2 V (set by a ratio of resistors), with release thresholds of 0.996 to 1.044 V over the
+   corners.
+
+MIM capacitor stalled the transient solver
+   Runs through the load switch and the LDO stopped with "timestep too small" at switch events,
+   at times that did not move with the tolerances or the solver. Trials with every other part
+   changed one at a time were inconclusive, since any change moved the failure. Replacing the
+   kit's cap_cmim, whose model puts 55 mOhm in series with the plate, by a plain capacitor let
+   the same runs finish. The load switch's timing capacitors are now thick-oxide gate
+   capacitors, which are also three times denser.
+
+SW_ON ran ahead of the soft-start reset
+   With the switch closing over 1 us, SW_ON rose before the LDO had emptied its soft-start
+   capacitor from the new VSW, and VOUT reached 1.34 V. SW_ON now follows the switch gate
+   through a delay of several microseconds.
+
+SW_ON inverted
+   The first driver took SW_ON from two inverters after the switch gate, so it was high with
+   the switch open and the LDO never started. It now comes from one inversion of the gate.
+
+LDO sag path held the gate low
+   VOUT jumped to 2.8 V at turn-on and relaxed repeatedly. The pull-down of the load-step path
+   was a high-impedance comparator node that released slowly. It was replaced by a current-mode
+   dead-zone path of limited strength.
+
+LDO loop-gain bench read the wrong DC gain
+   A 1 F break through the internal sense resistor loaded VOUT with 10 kOhm at AC. The bench
+   now injects in series across the sense resistor (Middlebrook).
+
+LDO limit cycle after a load step
+   The surge pull-up drove the pass gate to VSW, so the sag path fired next. The pull-up now
+   goes through a diode-connected 1/33 copy of the pass device and stops near the no-load gate.
+
+LDO oscillation at ss_cold, 3.6 V, 500 uA
+   124 mV peak to peak with a 20x sag mirror (about 4 uA). The mirror is now 10x.
+
+LDO soft-start too slow at ss_cold
+   VOUT reached 2% only after 269 us. The RC went from 4 MOhm to 3.5 MOhm with 10 pF.
+
+Limiter offset over mismatch
+   Over 20 seeds at tt the limiter sat at 3.531 V with 30 mV sigma. The 1 um2 mirror load set
+   the offset, and the output's drain-source imbalance added 25 mV. The pair and mirror are
+   now 8 um2 at 1 um length and the divider ratio 29 to 10 (3.505 V, 10 mV sigma). Longer
+   devices made the loop unstable at 500 uA.
+
+Reset drew 0.4 uA with the switch open
+   A pull-up on the detector output turned on the VOUT-side input device backwards. It was
+   removed, and an open switch now forces the reset through a thick-oxide NOR on VOUT.
+
+Reset threshold spread over mismatch
+   The weak-inversion tail mirror set the 0.2 V step, so its mismatch gave 16 mV sigma. A long
+   strong-inversion mirror and a larger pair give 8 mV.

@@ -1,0 +1,59 @@
+#!/usr/bin/env tclsh
+# Netlist every xschem leaf cell into build/xschem as a plain .subckt file.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build xschem]
+file mkdir $out
+set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+
+# XSCHEM HOME
+# Batch xschem exits 1 with no netlist where HOME has no .xschem folder.
+if {![info exists ::env(HOME)] || $::env(HOME) eq "" || ![file writable $::env(HOME)]} {
+    set ::env(HOME) [file join $root build home]
+}
+file mkdir [file join $::env(HOME) .xschem]
+
+# NETLISTS
+set cells [lsort [glob -nocomplain -directory [file join $root xschem] *.sch]]
+if {[llength $cells] == 0} {
+    puts stderr "netlist: no schematic in xschem/"
+    exit 1
+}
+foreach schematic $cells {
+    set name [file rootname [file tail $schematic]]
+    set target [file join $out $name.spice]
+    file delete -force $target
+    if {[catch {exec xschem -n -s -q -x --rcfile $rcfile --tcl {set undo_type memory} \
+            -o $out --netlist_filename $name.spice $schematic 2>@1} message]} {
+        puts stderr "netlist: xschem failed on $name: $message"
+        exit 1
+    }
+    if {![file exists $target]} {
+        puts stderr "netlist: xschem wrote no netlist for $name"
+        exit 1
+    }
+
+    # xschem comments out the top cell's .subckt and .ends, and ends the file with .end
+    set handle [open $target]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\*\*\.subckt } $line] || [regexp {^\*\*\.ends} $line]} {
+            set line [string range $line 2 end]
+        } elseif {[regexp {^\*\+ } $line] && [llength $lines] && [string match .subckt* [lindex $lines end]]} {
+            set line [string range $line 1 end]
+        } elseif {[string trim $line] eq ".end"} {
+            continue
+        }
+        lappend lines $line
+    }
+    if {![regexp -line {^\.subckt } [join $lines \n]]} {
+        puts stderr "netlist: $name has no ports, so no .subckt was written"
+        exit 1
+    }
+    set handle [open $target w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    puts "netlist: $name"
+}

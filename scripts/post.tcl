@@ -1,0 +1,278 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval post {}
+
+proc post::load {folder bench} {
+    return [measure::read_wrdata [file join $folder $bench.txt]]
+}
+
+# LDO BENCHES
+
+proc post::ldo_dc {folder} {
+    set data [load $folder ldo_dc]
+    set time [measure::column $data time]
+    set vout [measure::column $data v(vout)]
+
+    set from 900e-6
+    set to 1e-3
+    set swing [expr {[measure::maximum $time $vout $from $to] - [measure::minimum $time $vout $from $to]}]
+    if {$swing >= 2e-3} {
+        error "vout still moving by $swing V at the end of the run"
+    }
+    return [list vout [measure::mean $time $vout $from $to]]
+}
+
+proc post::loop_gain {folder bench} {
+    set data [load $folder $bench]
+    set result [measure::crossover [measure::column $data frequency] \
+        [measure::column $data gain_db] [measure::column $data gain_ph]]
+    return [list ugf_hz [dict get $result frequency] pm_deg [dict get $result margin]]
+}
+
+proc post::ldo_ac {folder} {
+    return [loop_gain $folder ldo_ac]
+}
+
+proc post::ldo_step {folder} {
+    set data [load $folder ldo_step]
+    set time [measure::column $data time]
+    set vout [measure::column $data v(vout)]
+
+    set from 390e-6
+    set to 600e-6
+    return [list \
+        vout_min_v [measure::minimum $time $vout $from $to] \
+        vout_max_v [measure::maximum $time $vout $from $to]]
+}
+
+proc post::ldo_start {folder} {
+    set data [load $folder ldo_start]
+    set time [measure::column $data time]
+    set vout [measure::column $data v(vout)]
+    set switch_on [measure::column $data v(sw_on)]
+
+    set low 1.176
+    set high 1.224
+    set peak [measure::maximum $time $vout [lindex $time 0] [lindex $time end]]
+    set start [measure::crossing $time $switch_on 1.0 rise 1]
+
+    # The end level is averaged, so ringing that has not died out by the end is caught here
+    # rather than read as a late settling time.
+    set end [measure::mean $time $vout 480e-6 500e-6]
+    if {!($end > $low && $end < $high)} {
+        error "vout not settled within 2% by the end of the run (average $end V)"
+    }
+    set settled [measure::last_outside $time $vout $low $high]
+    if {$settled <= $start} {
+        error "vout inside 2% at $settled s, before SW_ON rose at $start s"
+    }
+    return [list vout_peak_v $peak t_settle_us [expr {($settled - $start) * 1e6}]]
+}
+
+# LIMITER BENCHES
+
+proc post::limiter_ac {folder} {
+    return [loop_gain $folder limiter_ac]
+}
+
+# MACRO BENCHES
+
+proc post::standby {folder} {
+    set data [load $folder standby]
+    set time [measure::column $data time]
+    set current [measure::column $data i(vstore_supply)]
+    set vout [measure::column $data v(vout)]
+
+    set from 3e-3
+    set to 5e-3
+    set vout_max [measure::maximum $time $vout $from $to]
+    if {$vout_max >= 0.1} {
+        error "vout reaches $vout_max V in the standby window"
+    }
+    return [list i_store_ua [expr {-[measure::mean $time $current $from $to] * 1e6}]]
+}
+
+proc post::active {folder} {
+    set data [load $folder active]
+    set time [measure::column $data time]
+    set current [measure::column $data i(vstore_supply)]
+    set vout [measure::column $data v(vout)]
+    set ready [measure::column $data v(ready)]
+
+    set from 4e-3
+    set to 6e-3
+    set ready_min [measure::minimum $time $ready $from $to]
+    if {$ready_min <= 0.6} {
+        error "ready falls to $ready_min V in the active window"
+    }
+    set vout_min [measure::minimum $time $vout $from $to]
+    if {$vout_min <= 1.164} {
+        error "vout falls to $vout_min V in the active window"
+    }
+    return [list iq_ua [expr {-[measure::mean $time $current $from $to] * 1e6}]]
+}
+
+# WHOLE-MACRO BENCHES
+
+proc post::generator_period {time generator} {
+    set rises [measure::crossings $time $generator 0.0 rise]
+    if {[llength $rises] < 2} {
+        error "fewer than two generator cycles in the run"
+    }
+    return [expr {[lindex $rises 1] - [lindex $rises 0]}]
+}
+
+# Lowest voltage of every booster pin over the run.
+proc post::node_floor {data} {
+    set time [measure::column $data time]
+    set floor {}
+    foreach name [dict keys $data] {
+        if {[regexp {^v\((gen[pn]|c[ab][1-4][tb])\)$} $name]} {
+            lappend floor [measure::minimum $time [measure::column $data $name] [lindex $time 0] [lindex $time end]]
+        }
+    }
+    if {[llength $floor] != 16} {
+        error "expected the 16 booster pins, found [llength $floor]"
+    }
+    return [tcl::mathfunc::min {*}$floor]
+}
+
+proc post::system {folder} {
+    set data [load $folder system]
+    set time [measure::column $data time]
+    set vstore [measure::column $data v(vstore)]
+    set vout [measure::column $data v(vout)]
+    set ready [measure::column $data v(ready)]
+    set switch_on [measure::column $data v(xdut.sw_on)]
+    set start [lindex $time 0]
+    set end [lindex $time end]
+
+    set period [generator_period $time [measure::column $data gen]]
+    set t_3v3 [measure::crossing $time $vstore 3.3 rise 1]
+    set t_on [measure::crossing $time $switch_on 1.5 rise 1]
+    set t_ready [measure::crossing $time $ready 0.6 rise 1]
+    if {$end - $t_ready < 20e-3 * 0.999} {
+        error "the run ends [expr {($end - $t_ready) * 1e3}] ms after READY, short of 20 ms"
+    }
+
+    # Calibration is done once READY is up and VOUT has entered 2% of 1.2 V for good.
+    set settled [measure::last_outside $time $vout 1.176 1.224]
+    set done [expr {max($t_ready, $settled)}]
+    set error_v [expr {max(1.2 - [measure::minimum $time $vout $t_ready $end], [measure::maximum $time $vout $t_ready $end] - 1.2)}]
+    return [list \
+        cycles_to_3v3 [expr {int(ceil($t_3v3 / $period))}] \
+        t_ready_ms [expr {($done - $t_on) * 1e3}] \
+        vout_err_pct [expr {$error_v / 1.2 * 100}] \
+        vout_peak_v [measure::maximum $time $vout $t_on $end] \
+        vmin_v [node_floor $data]]
+}
+
+# An on-period counts when READY rose in it and VOUT then stayed within 2% of 1.2 V until the
+# turn-off crossing. After the first, it counts only if HOLD rose in it, since HOLD is high
+# only while the controller calibrates afresh.
+proc post::burst {folder} {
+    set data [load $folder burst]
+    set time [measure::column $data time]
+    set vout [measure::column $data v(vout)]
+    set ready [measure::column $data v(ready)]
+    set hold [measure::column $data v(xdut.hold)]
+    set comp [measure::column $data v(xdut.comp)]
+    set switch_on [measure::column $data v(xdut.sw_on)]
+
+    set offs [measure::crossings $time $comp 1.5 fall]
+    set readies [measure::crossings $time $ready 0.6 rise]
+    set good 0
+    set bursts 0
+    foreach t_on [measure::crossings $time $switch_on 1.5 rise] {
+        if {[catch {first_after $offs $t_on "turn-off"} t_off]} {
+            break
+        }
+        incr bursts
+        if {[catch {first_after $readies $t_on "READY"} t_ready] || $t_ready >= $t_off} {
+            continue
+        }
+        set low [measure::minimum $time $vout $t_ready $t_off]
+        set high [measure::maximum $time $vout $t_ready $t_off]
+        set within [expr {$low >= 1.176 && $high <= 1.224}]
+        set fresh [expr {$bursts == 1 || [measure::maximum $time $hold $t_on $t_ready] > 0.6}]
+        if {$within && $fresh} {
+            incr good
+        }
+    }
+    if {$bursts == 0} {
+        error "no on-period ends in the run"
+    }
+    return [list good_bursts $good bursts $bursts]
+}
+
+# THRESHOLD BENCH
+
+# The first pass turns on and off untrimmed. READY rises during the second pass, and the first
+# fall of COMP after it is the trimmed turn-off. COMP toggles during calibration itself, so
+# falls before READY are never taken as a turn-off.
+proc post::trim {folder} {
+    set data [load $folder trim]
+    set time [measure::column $data time]
+    set vstore [measure::column $data v(vstore)]
+    set comp [measure::column $data v(comp)]
+    set vout [measure::column $data v(vout)]
+    set ready [measure::column $data v(ready)]
+
+    set v_on [measure::value_at_crossing $time $vstore $comp 1.5 rise 1]
+    set v_off_untrimmed [measure::value_at_crossing $time $vstore $comp 1.5 fall 1]
+    set t_ready [measure::crossing $time $ready 0.6 rise 1]
+    set t_off [first_after [measure::crossings $time $comp 1.5 fall] $t_ready "COMP fall after READY"]
+    set code 0
+    foreach bit {0 1 2 3 4} {
+        if {[measure::value_at $time [measure::column $data v(trim_$bit)] $t_off] > 0.6} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    if {[measure::value_at $time [measure::column $data v(trim_s)] $t_off] > 0.6} {
+        set code [expr {-$code}]
+    }
+    return [list \
+        v_on $v_on \
+        v_off_untrimmed $v_off_untrimmed \
+        v_off [measure::value_at $time $vstore $t_off] \
+        trim_code $code \
+        vout_peak_v [measure::maximum $time $vout [lindex $time 0] [lindex $time end]]]
+}
+
+proc post::first_after {times after what} {
+    foreach moment $times {
+        if {$moment > $after} {
+            return $moment
+        }
+    }
+    error "no $what"
+}
+
+# ENTRY
+
+proc post::figures {bench folder} {
+    if {$bench ni {ldo_dc ldo_ac ldo_step ldo_start limiter_ac standby active trim system burst}} {
+        error "no figures for bench $bench"
+    }
+    return [$bench $folder]
+}
+
+proc post::main {arguments} {
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh scripts/post.tcl BENCH"
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set bench [lindex $arguments 0]
+    foreach {name value} [figures $bench $::env(SIGNOFF_DIR)] {
+        puts "$name = [format %.6g $value]"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {post::main $::argv} message]} {
+        puts stderr [string trim "post [lindex $::argv 0]"]:\ $message
+        exit 1
+    }
+}

@@ -1,0 +1,35 @@
+.include ../build/xschem/ldo_bias.spice
+.include ../build/xschem/ldo_ota.spice
+.include ../build/xschem/ldo_sag.spice
+.include ../build/xschem/ldo_surge.spice
+
+.subckt ldo VSW VREF SW_ON VOUT VSS
+
+* PASS DEVICE AND COMPENSATION
+XMP VOUT GATE VSW VSW sg13_hv_pmos w=400u l=0.5u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; 500 uA at about 0.8 V, weak inversion at the bleed current
+XCC GATE VOUT cap_cmim w=51.6u l=51.6u ; 4 pF, crossover near 10 kHz, below the 19 kHz output pole at no load
+XRB VOUT VSS VSS rppd w=0.5u l=467u ; 240 kOhm bleed, 5 uA minimum load
+Xw1 GATE VSS cparasitic c=20f ; gate route across the pass array
+
+* SENSE LINE
+* The feedback reaches the amplifiers through its own resistor, so a testbench can inject
+* in series with the loop across it.
+XRF VOUT FB VSS rppd w=0.5u l=3.9u ; 2 kOhm
+Xw2 FB VSS cparasitic c=5f ; sense route from the output pin
+
+* HOLD AND SOFT START
+XMH GATE SW_ON VSW VSW sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds the gate at VSW against the Miller cap while VSW jumps
+XMI1 SWN SW_ON VSW VSW sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI2 SWN SW_ON VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS SS SWN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties 10 pF in well under a microsecond
+XRS VREF SS VSS rhigh w=0.5u l=1184u ; 3.5 MOhm with 10 pF, tau 35 us, VOUT within 2% about 165 us after SW_ON
+XCS SS VSS cap_cmim w=81.6u l=81.6u ; 10 pF
+Xw3 SS VSS cparasitic c=5f ; reference route to three amplifiers
+
+* AMPLIFIERS
+XB VSW VREF NB VSS ldo_bias
+XA VSW FB SS NB GATE VSS ldo_ota
+XD VSW FB SS NB GATE VSS ldo_sag
+XU VSW FB SS NB GATE VSS ldo_surge
+
+.ends

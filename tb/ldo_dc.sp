@@ -1,0 +1,36 @@
+LDO output through the load switch on a held storage node
+.param vdd=3.0 vref=1.2
+.param iload=0
+
+* SUPPLIES
+* The monitor's COMP is held high, so the switch closes as at turn-on.
+VSTORE_SUPPLY SUPPLY 0 pwl(0 0 1u 0 51u {vdd})
+RESR SUPPLY VSTORE 0.1
+RSTORE VSTORE STORE 0.1
+CSTORE STORE 0 470n
+VCOMP COMP_SRC 0 pwl(0 0 100u 0 101u {vdd})
+RCOMP COMP_SRC COMP 10k
+VREFS REF_SRC 0 {vref}
+RREF REF_SRC VREF 10k
+RHOLD HOLD 0 10k
+RCAL CAL 0 10k
+RRST RST_N 0 10k
+
+XSW VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H SW_ON COMP_L RSTN_L 0 loadswitch
+XLDO VSW VREF SW_ON VOUT 0 ldo
+
+* LOAD
+CLOAD VOUT LOAD_ESR 1n
+RLOAD_ESR LOAD_ESR 0 0.05
+ILOAD VOUT 0 pwl(0 0 400u 0 401u {iload})
+
+.save V(VOUT)
+.control
+tran 0.2u 1m
+let points = length(time)
+echo "points = $&points"
+set wr_singlescale
+set wr_vecnames
+wrdata ldo_dc.txt v(vout)
+.endc
+.end

@@ -1,0 +1,56 @@
+monitor threshold, storage ramped up at 0.2 V/ms and down at 1 V/ms
+
+* STORAGE NODE
+* The node charges quickly to 2.5 V to save simulated time, rises at 0.2 V/ms with a
+* hold at 3.0 V for the supply current, and then falls at 1 V/ms.
+Vramp ramp 0 PWL(0 0 50u 0 550u 2.5 3.05m 3.0 3.55m 3.0 5.55m 3.4 6.05m 3.4 6.85m 2.6 7.0m 2.6)
+Resr ramp STORE 0.1
+Cstore STORE 0 470n
+Vmeter STORE SUPPLY 0
+Rroute SUPPLY VSTORE 10 ; supply routing
+
+* REFERENCE AND LOGIC
+Vref REF_SOURCE 0 {vref}
+Rref REF_SOURCE VREF 10k
+Vlow LOW 0 0
+Rcal LOW CAL_H 10k
+Rsign LOW TRIM_S 10k
+Rtrim0 LOW TRIM_0 10k
+Rtrim1 LOW TRIM_1 10k
+Rtrim2 LOW TRIM_2 10k
+Rtrim3 LOW TRIM_3 10k
+Rtrim4 LOW TRIM_4 10k
+
+* MONITOR
+Xmonitor VSTORE VREF CAL_H TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP 0 monitor
+Cload COMP 0 50f
+
+* The comparator edges are hard on the step control. Two mismatch draws in 120 still
+* stopped there on a too-small timestep with these options, while the corners run clean.
+.options method=gear reltol=1e-4 klu trtol=1
+.save v(VSTORE) v(COMP) i(Vmeter)
+
+.control
+tran 1u 7.0m 0 2u
+let points = length(time)
+
+let v_on = -1
+let v_off_untrimmed = -1
+let i_store = -1
+meas tran v_on find v(vstore) when v(comp)=1.4 rise=1
+meas tran v_off_untrimmed find v(vstore) when v(comp)=1.4 fall=1
+meas tran i_store avg i(vmeter) from=3.25m to=3.55m
+
+if v_on > 0
+  echo "v_on = $&v_on"
+end
+if v_off_untrimmed > 0
+  echo "v_off_untrimmed = $&v_off_untrimmed"
+end
+if i_store > 0
+  let i_store_ua = 1e6 * i_store
+  echo "i_store_ua = $&i_store_ua"
+end
+echo "points = $&points"
+.endc
+.end

@@ -1,0 +1,51 @@
+BOULT whole macro charged from empty storage by the generator
+.param vamp=1.2 fgen=100 iload=0
+.param vdd=3.0 vref=1.2
+.csparam fgen={fgen}
+.csparam vref={vref}
+.include ../spice/boult.spice
+.include external.spice
+
+XDUT GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B CB4T
++ VSTORE VREF VOUT CLK RST_N READY 0 boult
+
+* LOAD
+RLOAD VOUT 0 {iload > 0 ? vref / iload : 1e12}
+
+.control
+save v(emf) v(vstore) v(vout) v(ready) v(xdut.sw_on) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t)
+let tmax = 45 / fgen
+let clock_period = 1 / 32768
+
+* CHARGE TO TURN-ON
+stop when v(xdut.sw_on) > 1.5
+tran 10u $&tmax
+let t_on = time[length(time) - 1]
+
+* CLOCK FROM SW_ON
+let half = clock_period / 2 - 20n
+alter @vclk[pulse] = [ 0 $&vref $&t_on 20n 20n $&half $&clock_period ]
+delete all
+stop when v(ready) > 0.6
+resume
+let t_ready = time[length(time) - 1]
+
+* REGULATION AFTER READY
+let t_end = t_ready + 20m
+delete all
+stop when time > $&t_end
+resume
+if vecmax(v(vstore)) < 3.3
+  delete all
+  stop when v(vstore) > 3.3
+  resume
+end
+
+* FIGURES
+let points = length(time)
+echo "points = $&points"
+let gen = v(emf) - v(genn)
+set wr_singlescale
+set wr_vecnames
+wrdata system.txt gen v(vstore) v(vout) v(ready) v(xdut.sw_on) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t)
+.endc
