@@ -72,12 +72,16 @@ reading of the plan found two more cases, listed after the first eight.
      - After READY a 0 to 500 uA load step sags VOUT through the 1 V power-on reset, since the
        first stage slews at about 10 mV/us, and the release overshoots above 1.32 V.
      - serious
-     - See the LDO's fast source and sink path.
+     - Two dead-zone paths compare VOUT with the soft-start reference and act on the pass gate
+       when VOUT is more than about 27 mV off. The pull-up goes through a scaled copy of the pass
+       device, so it stops near the no-load gate level.
      - Project rows ``ldo_step_floor`` (at least 1.05 V) and ``ldo_step_peak`` (at most 1.32 V),
        every corner.
    * - 10
      - At 5 Hz the charge switches conduct both ways, so the flying capacitors return charge to the
        falling generator pin and the stack may never pass turn-on.
      - serious
-     - See the booster's charge path.
+     - The charge switches of a branch share one gate, driven low only while a comparator sees
+       the pin above the first capacitor top, so they block reverse current too.
      - Project row ``slow_start`` (at least 3.3 V from empty at 1.2 V and 5 Hz, every corner).
+       It is pending: the 5 Hz run does not yet finish.

@@ -180,17 +180,21 @@ proc post::burst {folder} {
     set switch_on [measure::column $data v(xdut.sw_on)]
 
     set offs [measure::crossings $time $comp 1.5 fall]
+    set switch_offs [measure::crossings $time $switch_on 1.5 fall]
     set readies [measure::crossings $time $ready 0.6 rise]
     set good 0
     set bursts 0
     foreach t_on [measure::crossings $time $switch_on 1.5 rise] {
-        if {[catch {first_after $offs $t_on "turn-off"} t_off]} {
+        # COMP toggles while the controller calibrates, so the turn-off is the first fall after
+        # READY, and an on-period ends at the next SW_ON fall whether READY came or not.
+        if {[catch {first_after $switch_offs $t_on "SW_ON fall"} t_end]} {
             break
         }
         incr bursts
-        if {[catch {first_after $readies $t_on "READY"} t_ready] || $t_ready >= $t_off} {
+        if {[catch {first_after $readies $t_on "READY"} t_ready] || $t_ready >= $t_end} {
             continue
         }
+        set t_off [first_after $offs $t_ready "turn-off"]
         set low [measure::minimum $time $vout $t_ready $t_off]
         set high [measure::maximum $time $vout $t_ready $t_off]
         set within [expr {$low >= 1.176 && $high <= 1.224}]
@@ -203,6 +207,19 @@ proc post::burst {folder} {
         error "no on-period ends in the run"
     }
     return [list good_bursts $good bursts $bursts]
+}
+
+# The last four generator cycles judge the held level, and the whole run the node floor.
+proc post::limiter {folder} {
+    set data [load $folder limiter]
+    set time [measure::column $data time]
+    set vstore [measure::column $data v(vstore)]
+    set end [lindex $time end]
+    set from [expr {$end * 0.6}]
+    return [list \
+        vstore_max [measure::maximum $time $vstore $from $end] \
+        vstore_min [measure::minimum $time $vstore $from $end] \
+        vmin_v [node_floor $data]]
 }
 
 # THRESHOLD BENCH
@@ -251,7 +268,7 @@ proc post::first_after {times after what} {
 # ENTRY
 
 proc post::figures {bench folder} {
-    if {$bench ni {ldo_dc ldo_ac ldo_step ldo_start limiter_ac standby active trim system burst}} {
+    if {$bench ni {ldo_dc ldo_ac ldo_step ldo_start limiter_ac standby active trim system burst limiter}} {
         error "no figures for bench $bench"
     }
     return [$bench $folder]

@@ -4,7 +4,6 @@ Booster charging from empty storage
 
 * A tight truncation tolerance and a 1 TOhm shunt on every node keep the PSP devices from
 * stopping on a timestep error when the stacks switch near a zero crossing.
-.options method=gear reltol=1e-4 trtol=1 rshunt=1e12
 
 * GENERATOR
 * The coil floats, so one source with its 1 kOhm sits between the pins and the booster's

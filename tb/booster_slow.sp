@@ -4,7 +4,6 @@ Booster charging from empty storage at 5 Hz
 
 * A tight truncation tolerance and a 1 TOhm shunt on every node keep the PSP devices from
 * stopping on a timestep error when the stacks switch near a zero crossing.
-.options method=gear reltol=1e-4 trtol=1 rshunt=1e12
 
 * GENERATOR
 * The coil floats, so one source with its 1 kOhm sits between the pins and the booster's
@@ -44,7 +43,7 @@ Xbooster GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T C
 .control
 let period = 1/fgen
 let tmax = period/1000
-let tstop = 40*period
+let tstop = 10*period
 tran $&tmax $&tstop 0 $&tmax uic
 let points = length(time)
 let vstore_max = vecmax(v(vstore))

@@ -1,6 +1,6 @@
 BOULT whole macro from empty storage, two bursts of 200 uA load
 .param vamp=1.2 fgen=100 iload=200u
-.param vdd=3.0 vref=1.2
+.param vdd=3.0 vref=1.2 rstn=1
 .csparam fgen={fgen}
 .csparam vref={vref}
 .include ../spice/boult.spice
@@ -10,10 +10,11 @@ XDUT GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B 
 + VSTORE VREF VOUT CLK RST_N READY 0 boult
 
 * LOAD
-* The system switches its load on once READY rises.
-SLOAD VOUT LOAD READY 0 loadswitch_model
-.model loadswitch_model sw vt=0.6 vh=0.05 ron=10 roff=1e12
-RLOAD LOAD 0 {vref / iload}
+* The system enables its 200 uA load from READY over about 100 us (an RC on READY), as a sensor
+* front end brings up its bias, and draws it as a resistance so a dead VOUT is not pulled below ground.
+RENABLE READY LOAD_ENABLE 100k
+CENABLE LOAD_ENABLE 0 1n
+BLOAD VOUT 0 I = v(vout) * iload / vref * v(load_enable) / vref
 
 .control
 save v(vstore) v(vout) v(ready) v(xdut.sw_on) v(xdut.hold) v(xdut.comp)

@@ -35,5 +35,5 @@ VREFS REFS 0 {vref}
 RREF REFS VREF 10k
 VCLK CLKS 0 pulse(0 {vref} 10 20n 20n 15u 30.5u)
 RCLK CLKS CLK 1k
-VRST RSTS 0 {vref}
+VRST RSTS 0 {rstn * vref}
 RRST RSTS RST_N 10k

@@ -1,6 +1,6 @@
 BOULT whole macro charged from empty storage by the generator
 .param vamp=1.2 fgen=100 iload=0
-.param vdd=3.0 vref=1.2
+.param vdd=3.0 vref=1.2 rstn=1
 .csparam fgen={fgen}
 .csparam vref={vref}
 .include ../spice/boult.spice

@@ -6,7 +6,7 @@ BOULT turn-on and turn-off thresholds, before and after trim
 * STORAGE RAMP
 * Up at 0.2 V/ms and down at 1 V/ms, twice. The first pass runs with RST_N low, so it turns off
 * untrimmed; the second calibrates during the hold.
-VRAMP RAMP 0 pwl(0 2.9 0.1m 2.9 2.6m 3.4 2.8m 3.4 3.6m 2.6 4.0m 2.6 6.5m 3.1 7.0m 3.2 9.0m 3.2 9.8m 2.4)
+VRAMP RAMP 0 pwl(0 3.05 0.1m 3.05 1.6m 3.35 1.8m 3.35 2.5m 2.65 2.8m 2.65 5.55m 3.2 7.0m 3.2 7.6m 2.6)
 RESR RAMP VSTORE 0.1
 RSTORE VSTORE STORE 0.1
 CSTORE STORE 0 470n
@@ -16,7 +16,7 @@ VREFS REFS 0 {vref}
 RREF REFS VREF 10k
 VCLK CLKS 0 pulse(0 {vref} 10u 20n 20n 15u 30.5u)
 RCLK CLKS CLK 1k
-VRST RSTS 0 pwl(0 0 3.9m 0 3.901m {vref})
+VRST RSTS 0 pwl(0 0 2.75m 0 2.751m {vref})
 RRST RSTS RST_N 10k
 
 * BLOCKS
@@ -36,7 +36,7 @@ RLOAD VOUT 0 {vref / iload}
 
 .control
 save v(vstore) v(comp) v(vout) v(ready) v(trim_s) v(trim_0) v(trim_1) v(trim_2) v(trim_3) v(trim_4)
-tran 5u 9.8m
+tran 5u 7.6m
 let points = length(time)
 echo "points = $&points"
 set wr_singlescale

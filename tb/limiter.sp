@@ -1,0 +1,25 @@
+BOULT storage node held by the limiter at 1.5 V amplitude
+.param vamp=1.5 fgen=100
+.param vdd=3.0 vref=1.2
+
+* The controller is held in reset, so the macro runs untrimmed and needs no clock.
+.param rstn=0
+.csparam fgen={fgen}
+.include ../spice/boult.spice
+.include external.spice
+
+XDUT GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B CB4T
++ VSTORE VREF VOUT CLK RST_N READY 0 boult
+
+.ic v(store)=3.3 v(vstore)=3.3
+
+.control
+save v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t)
+let tmax = 10 / fgen
+tran 10u $&tmax
+let points = length(time)
+echo "points = $&points"
+set wr_singlescale
+set wr_vecnames
+wrdata limiter.txt v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t)
+.endc
