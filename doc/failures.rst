@@ -26,13 +26,18 @@ Power-on reset threshold follows the thin NMOS threshold
    0.2 V (set by a ratio of resistors), with release thresholds of 0.996 to 1.044 V over the
    corners.
 
-MIM capacitor stalled the transient solver
-   Runs through the load switch and the LDO stopped with "timestep too small" at switch events,
-   at times that did not move with the tolerances or the solver. Trials with every other part
-   changed one at a time were inconclusive, since any change moved the failure. Replacing the
-   kit's cap_cmim, whose model puts 55 mOhm in series with the plate, by a plain capacitor let
-   the same runs finish. The load switch's timing capacitors are now thick-oxide gate
-   capacitors, which are also three times denser.
+Transient runs stopped with NaN at switching events
+   Runs of the macro stopped with "timestep too small" at the monitor's turn-on and turn-off
+   crossings, at the load switch's edges and near the booster's stack onsets. With
+   ``set ngdebug`` ngspice reported a NaN at a node (VSTORE or a generator pin) on every step size
+   down to 1e-17 s, at a time that did not move with reltol, abstol, KLU, trtol, the maximum step,
+   the d_cosim settings or the MIM and resistor models. Trapping floating-point faults in ngspice
+   and in rebuilt PSP and r3_cmc models found no invalid operation, and memcheck found no memory
+   error, so the cause was not found. Any small change to the circuit moved the failure from one
+   run to another. Backward-Euler integration (``maxord=1``) let every failing run that was tried
+   finish, at two to five times the time points, so the project runs with it. The load switch's
+   timing capacitors had already been changed from MIM to thick-oxide gate capacitors while this
+   was being chased, and they stay so, being three times denser.
 
 SW_ON ran ahead of the soft-start reset
    With the switch closing over 1 us, SW_ON rose before the LDO had emptied its soft-start
@@ -75,3 +80,42 @@ Reset drew 0.4 uA with the switch open
 Reset threshold spread over mismatch
    The weak-inversion tail mirror set the 0.2 V step, so its mismatch gave 16 mV sigma. A long
    strong-inversion mirror and a larger pair give 8 mV.
+
+Burst bench took a calibration toggle for the turn-off
+   The first burst count took the first COMP fall after SW_ON as the turn-off, but COMP toggles
+   while the controller calibrates. The turn-off is now the first COMP fall after READY.
+
+Load step at READY left the 2% band
+   With the 200 uA load switched on abruptly at READY, VOUT dipped to 1.117 V and overshot to
+   1.239 V (tt). The sag and surge paths act only 27 mV off the reference, outside the 2% band. The
+   burst bench now brings its load up over about 100 us from READY, as a sensor front end brings
+   up its bias. A step within 2% would need a faster main loop.
+
+Monitor comparator turn-off delay
+   The untrimmed turn-off was 21 mV low at 1 V/ms, because the 4u/8u second-stage gate loaded the
+   first stage (about 20 us). The second stage is now 1u/2u at the same current density, and two
+   diode-connected clamps limit the first stage's swing.
+
+Trim step too large
+   With 16 reference units the trim step was 1.4 to 1.85 mV. With 24 units (about 1 nA a unit)
+   it is 0.9 to 1.2 mV over the corners.
+
+Booster bottom plates followed their tops
+   Bottom-plate NMOS returned to VSS with the gate on a pin had about 0.65 V of drive at start-up.
+   They now return to the base pin, for the full pin-to-pin drive.
+
+Booster stacked before the clamp at start-up
+   With no pull-up on the series gate at start-up, branch A stacked at the first crossing and
+   dragged both pins to -0.72 V. The series-gate inverter is supplied from the other branch's
+   first capacitor top, with a hold device.
+
+Floating generator dragged below ground
+   Sub-microamp leakage of the series switches at zero crossings dragged the floating coil to
+   -0.6 V. Each pin has 200 kOhm of rhigh to VSS.
+
+Open booster failures
+   The node floor misses -0.3 V (-0.306 V at tt, -0.445 V at ss_cold, -0.551 V at ff_hot), the
+   output comparator's sink sees 3.77 V gate to drain with the storage node held at 3.5 V, and a
+   top-gate pull-down sees 3.63 V drain to body. Candidate fixes (a cascode in the output
+   comparator, a new series-gate drive) were tried in scratch runs and not kept, since they
+   regressed other corners. These rows stand on the pending list.

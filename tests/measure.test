@@ -607,6 +607,143 @@ test active-4 {a file without READY fails} -body {
     post::figures active $path
 } -returnCodes error -match glob -result {no column v(ready)*}
 
+# MACRO BENCHES
+
+proc trim_case {name sign_points ready_points} {
+    set path [folder $name]
+    set time [grid 0 8e-3 2e-6]
+    set vstore [corners $time {0 3.0 2e-3 3.4 3e-3 2.6 6e-3 3.2 8e-3 2.4}]
+    # Turn-on at 1 ms, untrimmed turn-off at 2.6 ms, a calibration toggle at 5.3 ms and the
+    # trimmed turn-off at 7.0 ms.
+    set comp [corners $time {0 0 1e-3 0 1.001e-3 3 2.6e-3 3 2.601e-3 0 4.5e-3 0 4.501e-3 3 \
+        5.3e-3 3 5.301e-3 0 5.35e-3 0 5.351e-3 3 7e-3 3 7.001e-3 0}]
+    set vout [corners $time {0 0 1.2e-3 1.25 1.5e-3 1.2 8e-3 1.2}]
+    set ready [corners $time $ready_points]
+    set low [corners $time {0 0 8e-3 0}]
+    set high [corners $time {0 1.2 8e-3 1.2}]
+    set sign [corners $time $sign_points]
+    write_wrdata [file join $path trim.txt] \
+        {time v(vstore) v(comp) v(vout) v(ready) v(trim_s) v(trim_0) v(trim_1) v(trim_2) v(trim_3) v(trim_4)} \
+        [list $time $vstore $comp $vout $ready $sign $high $low $high $low $low]
+    return $path
+}
+
+test trim-1 {thresholds at the COMP edges, the trimmed one after READY} -body {
+    set figures [post::figures trim [trim_case trim_ok {0 1.2 8e-3 1.2} {0 0 5.6e-3 0 5.601e-3 1.2 8e-3 1.2}]]
+    list [near [figure $figures v_on] 3.2002 1e-3] [near [figure $figures v_off_untrimmed] 2.9196 1e-3] \
+        [near [figure $figures v_off] 2.7998 1e-3] [figure $figures trim_code] [near [figure $figures vout_peak_v] 1.25 1e-9]
+} -result {ok ok ok -5 ok}
+
+test trim-2 {the trim sign follows TRIM_S both ways} -body {
+    figure [post::figures trim [trim_case trim_plus {0 0 8e-3 0} {0 0 5.6e-3 0 5.601e-3 1.2 8e-3 1.2}]] trim_code
+} -result 5
+
+test trim-3 {no READY fails} -body {
+    post::figures trim [trim_case trim_unready {0 0 8e-3 0} {0 0 8e-3 0}]
+} -returnCodes error -match glob -result {no rise crossing 1 of 0.6*}
+
+proc burst_case {name vout_points hold_points} {
+    set path [folder $name]
+    set time [grid 0 8e-3 2e-6]
+    set switch_on [corners $time {0 0 1e-3 0 1.001e-3 3 3e-3 3 3.001e-3 0 5e-3 0 5.001e-3 3 7e-3 3 7.001e-3 0}]
+    set comp [corners $time {0 0 1e-3 0 1.001e-3 3 1.2e-3 3 1.201e-3 0 1.25e-3 0 1.251e-3 3 2.99e-3 3 2.991e-3 0 \
+        5e-3 0 5.001e-3 3 5.2e-3 3 5.201e-3 0 5.25e-3 0 5.251e-3 3 6.99e-3 3 6.991e-3 0}]
+    set ready [corners $time {0 0 1.5e-3 0 1.501e-3 1.2 3e-3 1.2 3.001e-3 0 5.5e-3 0 5.501e-3 1.2 7e-3 1.2 7.001e-3 0}]
+    set vout [corners $time $vout_points]
+    set hold [corners $time $hold_points]
+    write_wrdata [file join $path burst.txt] {time v(vout) v(ready) v(xdut.hold) v(xdut.comp) v(xdut.sw_on)} \
+        [list $time $vout $ready $hold $comp $switch_on]
+    return $path
+}
+
+set burst_vout {0 0 1.4e-3 1.2 3e-3 1.2 3.1e-3 0 5.4e-3 1.2 7e-3 1.2 7.1e-3 0 8e-3 0}
+set burst_hold {0 0 1.1e-3 0 1.101e-3 1.2 1.4e-3 1.2 1.401e-3 0 5.1e-3 0 5.101e-3 1.2 5.4e-3 1.2 5.401e-3 0 8e-3 0}
+
+test burst-1 {two fresh bursts within 2%} -body {
+    post::figures burst [burst_case burst_ok $burst_vout $burst_hold]
+} -result {good_bursts 2 bursts 2}
+
+test burst-2 {a dip below 2% in the second burst counts it out} -body {
+    post::figures burst [burst_case burst_dip {0 0 1.4e-3 1.2 3e-3 1.2 3.1e-3 0 5.4e-3 1.2 6e-3 1.2 6.01e-3 1.17 \
+        6.02e-3 1.2 7e-3 1.2 7.1e-3 0 8e-3 0} $burst_hold]
+} -result {good_bursts 1 bursts 2}
+
+test burst-3 {a second burst without HOLD is not a fresh calibration} -body {
+    post::figures burst [burst_case burst_stale $burst_vout {0 0 1.1e-3 0 1.101e-3 1.2 1.4e-3 1.2 1.401e-3 0 8e-3 0}]
+} -result {good_bursts 1 bursts 2}
+
+test burst-4 {a run with no on-period fails} -body {
+    set path [folder burst_none]
+    set time [grid 0 1e-3 1e-5]
+    set zero [corners $time {0 0 1e-3 0}]
+    write_wrdata [file join $path burst.txt] {time v(vout) v(ready) v(xdut.hold) v(xdut.comp) v(xdut.sw_on)} \
+        [list $time $zero $zero $zero $zero $zero]
+    post::figures burst $path
+} -returnCodes error -result {no on-period ends in the run}
+
+set booster_pins {genp genn ca1t ca2b ca2t ca3b ca3t ca4b ca4t cb1t cb2b cb2t cb3b cb3t cb4b cb4t}
+
+proc system_case {name end pins} {
+    set path [folder $name]
+    set time [grid 0 $end 5e-5]
+    set generator {}
+    foreach t $time {
+        lappend generator [expr {1.2 * sin(2 * 3.141592653589793 * 100 * $t)}]
+    }
+    set vstore [corners $time {0 0 0.0715 3.3 0.1 3.4}]
+    set switch_on [corners $time {0 0 0.065 0 0.06505 3 0.1 3}]
+    set ready [corners $time {0 0 0.0656 0 0.06565 1.2 0.1 1.2}]
+    set vout [corners $time {0 0 0.0654 1.19 0.0658 1.23 0.0659 1.212 0.1 1.212}]
+    set names {time gen v(vstore) v(vout) v(ready) v(xdut.sw_on)}
+    set columns [list $time $generator $vstore $vout $ready $switch_on]
+    set index 0
+    foreach pin $pins {
+        lappend names "v($pin)"
+        lappend columns [corners $time [list 0 0 0.03 [expr {-0.01 * $index}] 0.1 0]]
+        incr index
+    }
+    write_wrdata [file join $path system.txt] $names $columns
+    return $path
+}
+
+test system-1 {cycles, calibration time, error and floor} -body {
+    set figures [post::figures system [system_case system_ok 0.0875 $booster_pins]]
+    list [figure $figures cycles_to_3v3] [near [figure $figures t_ready_ms] 0.808 0.005] \
+        [near [figure $figures vout_err_pct] 2.5 1e-6] [near [figure $figures vout_peak_v] 1.23 1e-9] \
+        [near [figure $figures vmin_v] -0.15 1e-9]
+} -result {8 ok ok ok ok}
+
+test system-2 {a run that ends short of 20 ms after READY fails} -body {
+    post::figures system [system_case system_short 0.08 $booster_pins]
+} -returnCodes error -match glob -result {the run ends * ms after READY, short of 20 ms}
+
+test system-3 {a missing booster pin fails} -body {
+    post::figures system [system_case system_pins 0.0875 [lrange $booster_pins 1 end]]
+} -returnCodes error -result {expected the 16 booster pins, found 15}
+
+proc limiter_case {name} {
+    set path [folder $name]
+    set time [grid 0 0.1 1e-4]
+    set vstore {}
+    foreach t $time {
+        lappend vstore [expr {3.5 + ($t < 0.06 ? 0.2 : 0.02) * sin(2 * 3.141592653589793 * 100 * $t)}]
+    }
+    set names {time v(vstore)}
+    set columns [list $time $vstore]
+    foreach pin $::booster_pins {
+        lappend names "v($pin)"
+        lappend columns [corners $time {0 0 0.01 -0.12 0.02 0 0.1 0}]
+    }
+    write_wrdata [file join $path limiter.txt] $names $columns
+    return $path
+}
+
+test limiter-1 {held level over the last four cycles, floor over the run} -body {
+    set figures [post::figures limiter [limiter_case limiter_ok]]
+    list [near [figure $figures vstore_max] 3.52 1e-3] [near [figure $figures vstore_min] 3.48 1e-3] \
+        [near [figure $figures vmin_v] -0.12 1e-9]
+} -result {ok ok ok}
+
 # COMMAND LINE
 
 proc run_post {arguments {folder ""}} {
@@ -631,8 +768,8 @@ test command-2 {a missing data file exits non-zero with the reason} -body {
 } -match glob -result {1 {post ldo_step: cannot read *ldo_step.txt*}}
 
 test command-3 {an unknown bench exits non-zero} -body {
-    run_post system [folder command_system]
-} -result {1 {post system: no figures for bench system}}
+    run_post nobench [folder command_nobench]
+} -result {1 {post nobench: no figures for bench nobench}}
 
 test command-4 {no SIGNOFF_DIR exits non-zero} -body {
     run_post ldo_dc
