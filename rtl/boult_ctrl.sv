@@ -1,7 +1,9 @@
 // Start-up controller that trims the storage monitor's comparator offset by successive approximation.
 
 module boult_ctrl #(
-    parameter int SETTLE_CLOCKS  = 8,  // POR release and LDO soft-start
+    parameter int SETTLE_CLOCKS  = 3,  // LDO within 2% after the reset is released
+    parameter int INPUT_CLOCKS   = 3,  // comparator onto the shorted inputs
+    parameter int TRIAL_CLOCKS   = 2,  // one trim trial
     parameter int RESTORE_CLOCKS = 2   // comparator back on the divider
 ) (
     input  logic       clk,
@@ -67,32 +69,47 @@ module boult_ctrl #(
                 SETTLE: begin
                     if (count == 0) begin
                         cal   <= 1'b1;
+                        count <= 4'(INPUT_CLOCKS - 1);
                         state <= INPUTS;
                     end else begin
                         count <= count - 1'b1;
                     end
                 end
 
-                INPUTS: state <= SIGN;
+                // The comparator takes about two clocks to leave the divider level once its
+                // inputs are shorted, so the sign is sampled only after INPUT_CLOCKS.
+                INPUTS: begin
+                    if (count == 0) begin
+                        state <= SIGN;
+                    end else begin
+                        count <= count - 1'b1;
+                    end
+                end
 
                 SIGN: begin
                     first     <= comp;
                     trim_sign <= comp;
                     trim      <= 5'b10000;
                     position  <= 3'd4;
+                    count     <= 4'(TRIAL_CLOCKS - 1);
                     state     <= SEARCH;
                 end
 
                 SEARCH: begin
-                    // A trial that flips the comparator overshoots, so its bit is cleared.
-                    if (comp != first) trim[position] <= 1'b0;
-                    if (position == 0) begin
-                        cal   <= 1'b0;
-                        count <= 4'(RESTORE_CLOCKS - 1);
-                        state <= RESTORE;
+                    if (count != 0) begin
+                        count <= count - 1'b1;
                     end else begin
-                        trim[position - 1'b1] <= 1'b1;
-                        position <= position - 1'b1;
+                        // A trial that flips the comparator overshoots, so its bit is cleared.
+                        if (comp != first) trim[position] <= 1'b0;
+                        if (position == 0) begin
+                            cal   <= 1'b0;
+                            count <= 4'(RESTORE_CLOCKS - 1);
+                            state <= RESTORE;
+                        end else begin
+                            trim[position - 1'b1] <= 1'b1;
+                            position <= position - 1'b1;
+                            count    <= 4'(TRIAL_CLOCKS - 1);
+                        end
                     end
                 end
 
