@@ -89,7 +89,9 @@ Load step at READY left the 2% band
    With the 200 uA load switched on abruptly at READY, VOUT dipped to 1.117 V and overshot to
    1.239 V (tt). The sag and surge paths act only 27 mV off the reference, outside the 2% band. The
    burst bench now brings its load up over about 100 us from READY, as a sensor front end brings
-   up its bias. A step within 2% would need a faster main loop.
+   up its bias. That still dips VOUT to 1.166 V (tt) before it settles at 1.196 V, so the row
+   function_typical is unmet. The LDO needs a faster main loop, or fast paths that act inside
+   the 2% band, and this stays open.
 
 Monitor comparator turn-off delay
    The untrimmed turn-off was 21 mV low at 1 V/ms, because the 4u/8u second-stage gate loaded the

@@ -14,7 +14,7 @@ XDUT GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B 
 * front end brings up its bias, and draws it as a resistance so a dead VOUT is not pulled below ground.
 RENABLE READY LOAD_ENABLE 100k
 CENABLE LOAD_ENABLE 0 1n
-BLOAD VOUT 0 I = v(vout) * iload / vref * v(load_enable) / vref
+BLOAD VOUT 0 I = v(vout) * {iload} / {vref} * v(load_enable) / {vref}
 
 .control
 save v(vstore) v(vout) v(ready) v(xdut.sw_on) v(xdut.hold) v(xdut.comp)

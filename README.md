@@ -51,3 +51,68 @@ From a fresh clone:
 | `make test` | builds everything, runs the measurement tests and `signoff run` on every configuration in signoff/, and prints the pending list (this is what `.ci/run` calls) |
 
 ## Results
+
+Every figure below comes from `signoff sim signoff/boult.toml BENCH` runs of the benches of this
+commit (the same decks and options as `signoff run`), on the schematic with estimated wire loads.
+None is from the model or an extracted layout yet. A dash is a run that stopped with "timestep
+too small" (see Simulation notes). Rows that miss or are not measured stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| function_typical, good bursts | at least 2 | 0 (VOUT dips to 1.166 V as the load comes on; 2 bursts, both recalibrated) | | | burst |
+| function, VOUT error after READY | at most 3% | 0.48% | 0.57% | - | system |
+| charge_40_cycles | at most 40 | 8 | 13 | 6 | system (iload 0) |
+| calibration_time | at most 1 ms | 0.77 ms | 0.80 ms | - | system |
+| node_floor_charging | at least -0.3 V | -0.243 V | -0.414 V | -0.553 V | system |
+| vout_peak_system (project) | at most 1.32 V | 1.206 V | 1.207 V | - | system |
+| turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.134 to 3.165 V over the 41 of 60 seed runs that finished | | | trim |
+| turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.784 to 2.803 V over the same 41 runs | | | trim |
+| limiter_high | at most 3.6 V | 3.511 V | 3.513 V | - | limiter |
+| limiter_low | at least 3.4 V | 3.471 V | 3.472 V | - | limiter |
+| node_floor_limiting | at least -0.3 V | -0.393 V | -0.364 V | - | limiter |
+| limiter_phase_margin, 1 uA to 500 uA | at least 45 deg | 48.99 deg worst (ss_cold, 500 uA) over all corners | | | limiter_ac |
+| ldo_regulation, 2.7 to 3.6 V, 0 and 500 uA | 1.164 to 1.236 V | 1.199 to 1.2001 V over all corners | | | ldo_dc |
+| ldo_phase_margin, 0 and 500 uA | at least 45 deg | 55.7 deg worst (ff_hot, no load) over all corners | | | ldo_ac |
+| ldo_step_floor / ldo_step_peak (project) | 1.05 V / 1.32 V | 1.091 to 1.094 V / 1.273 to 1.278 V over all corners | | | ldo_step |
+| booster_stress (project) | at most 3.6 V | 3.77 V | - | 3.93 V | booster_stress |
+| slow_start, 5 Hz (project) | at least 3.3 V | 4.39 V | - | 3.93 V | booster_slow |
+| standby_current | at most 1.5 uA | 0.632 uA | | | standby |
+| active_quiescent (stretch) | at most 15 uA | 6.47 uA | | | active |
+
+The tt system run with a 20 uA load took 95,567 accepted time points (the plan's budget is 60k)
+and 867 s of wall time, one thread, on the 8-core machine while other runs shared it (its CPU time
+alone was not recorded). A trim run takes about 40k points (budget 10k).
+
+## Controller sequence
+
+The controller runs on VOUT from the 32.768 kHz CLK. The reset is the power-on reset on VOUT
+(released near 1.0 V) combined with RST_N.
+
+| Step | Clocks | Outputs |
+|---|---|---|
+| reset release synchroniser | 2 | all low |
+| HOLD asserted, LDO settles | 4 | HOLD |
+| CAL, comparator onto the shorted inputs | 3 | HOLD, CAL |
+| sign sampled, then five trials from the MSB | 1 + 10 | HOLD, CAL, TRIM |
+| inputs restored, comparator back on the divider | 2 | HOLD, TRIM |
+| HOLD released | 1 | TRIM, READY |
+
+The comparator needs about two clocks to leave the divider level once its inputs are shorted,
+so the sign is sampled after three, and each trial is held for two clocks. A trial that flips
+the comparator is cleared. The system must keep its load at 20 uA or less until READY.
+
+## Simulation notes
+
+- Every run uses `method=gear maxord=1 reltol=1e-4 rshunt=1e12 trtol=1`. With second-order
+  integration, runs stopped with a NaN at switching events whose cause was not found (see
+  doc/failures.rst). Backward Euler costs two to five times the time points, so the system,
+  burst and trim runs exceed the plan's point budgets (60k and 10k).
+- CLK starts only when SW_ON rises, and every bench prints its accepted time points.
+- The controller is co-simulated in Icarus through d_cosim, and its outputs reach the analog
+  blocks through inverters on VOUT, so a dead rail reads as low.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, its fixes and the runs that cover them.
+- doc/failures.rst: design failures met so far, with cause and fix.
+- signoff/pending: every row and part that is not met or not built yet, with its reason.
