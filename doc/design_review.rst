@@ -84,4 +84,4 @@ reading of the plan found two more cases, listed after the first eight.
      - The charge switches of a branch share one gate, driven low only while a comparator sees
        the pin above the first capacitor top, so they block reverse current too.
      - Project row ``slow_start`` (at least 3.3 V from empty at 1.2 V and 5 Hz, every corner).
-       It is pending: the 5 Hz run does not yet finish.
+       Met at tt (4.39 V) and ff_hot (3.93 V); the ss_cold run stops early, so it is pending.
