@@ -121,3 +121,13 @@ Open booster failures
    top-gate pull-down sees 3.63 V drain to body. Candidate fixes (a cascode in the output
    comparator, a new series-gate drive) were tried in scratch runs and not kept, since they
    regressed other corners. These rows stand on the pending list.
+
+Node floor measured on the pins only
+   The system and limiter figures vmin_v first covered the 16 booster pins, while the row names
+   every booster node. The benches now also write the booster's inner nodes and the figure takes
+   them too. The figures in the README predate this and cover the pins only.
+
+Limiter bench starts near 0 V
+   The limiter bench sets its storage node to 3.3 V with .ic, but the operating point fails and
+   ngspice falls back to a transient one, so the run starts at about 0.08 V. It is left so, and
+   the held level is judged over the last four of ten cycles.

@@ -122,17 +122,20 @@ proc post::generator_period {time generator} {
     return [expr {[lindex $rises 1] - [lindex $rises 0]}]
 }
 
-# Lowest voltage of every booster pin over the run.
+# Lowest voltage of every booster pin and inner booster node over the run.
 proc post::node_floor {data} {
     set time [measure::column $data time]
     set floor {}
+    set pins 0
     foreach name [dict keys $data] {
-        if {[regexp {^v\((gen[pn]|c[ab][1-4][tb])\)$} $name]} {
+        set pin [regexp {^v\((gen[pn]|c[ab][1-4][tb])\)$} $name]
+        if {$pin || [string match {v(xdut.xboost.*)} $name]} {
             lappend floor [measure::minimum $time [measure::column $data $name] [lindex $time 0] [lindex $time end]]
+            incr pins $pin
         }
     }
-    if {[llength $floor] != 16} {
-        error "expected the 16 booster pins, found [llength $floor]"
+    if {$pins != 16} {
+        error "expected the 16 booster pins, found $pins"
     }
     return [tcl::mathfunc::min {*}$floor]
 }

@@ -14,12 +14,12 @@ XDUT GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B 
 .ic v(store)=3.3 v(vstore)=3.3
 
 .control
-save v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t)
+save v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t) v(xdut.xboost.charge_a) v(xdut.xboost.charge_b) v(xdut.xboost.gate_a) v(xdut.xboost.gate_b) v(xdut.xboost.upper_a) v(xdut.xboost.upper_b) v(xdut.xboost.lower_a) v(xdut.xboost.lower_b) v(xdut.xboost.mid_a) v(xdut.xboost.mid_b) v(xdut.xboost.series_a) v(xdut.xboost.series_b) v(xdut.xboost.out_a) v(xdut.xboost.out_b) v(xdut.xboost.xcompa.sense) v(xdut.xboost.xcompb.sense) v(xdut.xboost.xdiodea.sense) v(xdut.xboost.xdiodeb.sense)
 let tmax = 10 / fgen
 tran 10u $&tmax
 let points = length(time)
 echo "points = $&points"
 set wr_singlescale
 set wr_vecnames
-wrdata limiter.txt v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t)
+wrdata limiter.txt v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t) v(xdut.xboost.charge_a) v(xdut.xboost.charge_b) v(xdut.xboost.gate_a) v(xdut.xboost.gate_b) v(xdut.xboost.upper_a) v(xdut.xboost.upper_b) v(xdut.xboost.lower_a) v(xdut.xboost.lower_b) v(xdut.xboost.mid_a) v(xdut.xboost.mid_b) v(xdut.xboost.series_a) v(xdut.xboost.series_b) v(xdut.xboost.out_a) v(xdut.xboost.out_b) v(xdut.xboost.xcompa.sense) v(xdut.xboost.xcompb.sense) v(xdut.xboost.xdiodea.sense) v(xdut.xboost.xdiodeb.sense)
 .endc

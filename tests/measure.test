@@ -721,6 +721,22 @@ test system-3 {a missing booster pin fails} -body {
     post::figures system [system_case system_pins 0.0875 [lrange $booster_pins 1 end]]
 } -returnCodes error -result {expected the 16 booster pins, found 15}
 
+test system-4 {an inner booster node below every pin sets the floor} -body {
+    set path [system_case system_inner 0.0875 $booster_pins]
+    set data [measure::read_wrdata [file join $path system.txt]]
+    set time [measure::column $data time]
+    dict set data v(xdut.xboost.lower_a) [corners $time {0 0 0.04 -0.31 0.1 0}]
+    near [post::node_floor $data] -0.31 1e-9
+} -result ok
+
+test system-5 {the floor stays on a pin that is lower than every inner node} -body {
+    set path [system_case system_inner_high 0.0875 $booster_pins]
+    set data [measure::read_wrdata [file join $path system.txt]]
+    set time [measure::column $data time]
+    dict set data v(xdut.xboost.lower_a) [corners $time {0 0 0.04 -0.05 0.1 0}]
+    near [post::node_floor $data] -0.15 1e-9
+} -result ok
+
 proc limiter_case {name} {
     set path [folder $name]
     set time [grid 0 0.1 1e-4]

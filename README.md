@@ -63,13 +63,13 @@ too small" (see Simulation notes). Rows that miss or are not measured stand in s
 | function, VOUT error after READY | at most 3% | 0.48% | 0.57% | - | system |
 | charge_40_cycles | at most 40 | 8 | 13 | 6 | system (iload 0) |
 | calibration_time | at most 1 ms | 0.77 ms | 0.80 ms | - | system |
-| node_floor_charging | at least -0.3 V | -0.243 V | -0.414 V | -0.553 V | system |
+| node_floor_charging | at least -0.3 V | -0.243 V | -0.414 V | -0.553 V | system (the 16 pins only; the inner nodes were added to the figure after these runs) |
 | vout_peak_system (project) | at most 1.32 V | 1.206 V | 1.207 V | - | system |
 | turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.134 to 3.165 V over the 41 of 60 seed runs that finished | | | trim |
 | turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.784 to 2.803 V over the same 41 runs | | | trim |
 | limiter_high | at most 3.6 V | 3.511 V | 3.513 V | - | limiter |
 | limiter_low | at least 3.4 V | 3.471 V | 3.472 V | - | limiter |
-| node_floor_limiting | at least -0.3 V | -0.393 V | -0.364 V | - | limiter |
+| node_floor_limiting | at least -0.3 V | -0.393 V | -0.364 V | - | limiter (pins only, as above) |
 | limiter_phase_margin, 1 uA to 500 uA | at least 45 deg | 48.99 deg worst (ss_cold, 500 uA) over all corners | | | limiter_ac |
 | ldo_regulation, 2.7 to 3.6 V, 0 and 500 uA | 1.164 to 1.236 V | 1.199 to 1.2001 V over all corners | | | ldo_dc |
 | ldo_phase_margin, 0 and 500 uA | at least 45 deg | 55.7 deg worst (ff_hot, no load) over all corners | | | ldo_ac |
@@ -108,6 +108,9 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
   doc/failures.rst). Backward Euler costs two to five times the time points, so the system,
   burst and trim runs exceed the plan's point budgets (60k and 10k).
 - CLK starts only when SW_ON rises, and every bench prints its accepted time points.
+- The limiter bench's `.ic` of 3.3 V on the storage node is not honoured: its operating point
+  fails and ngspice falls back to a transient one, so the run charges from about 0.08 V and the
+  held level is judged over the last four of its ten cycles.
 - The controller is co-simulated in Icarus through d_cosim, and its outputs reach the analog
   blocks through inverters on VOUT, so a dead rail reads as low.
 
