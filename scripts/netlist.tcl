@@ -14,12 +14,21 @@ if {![info exists ::env(HOME)] || $::env(HOME) eq "" || ![file writable $::env(H
 file mkdir [file join $::env(HOME) .xschem]
 
 # NETLISTS
-set cells [lsort [glob -nocomplain -directory [file join $root xschem] *.sch]]
+# Named cells only, when given, so one block can be netlisted while others simulate
+if {$argc > 0} {
+    set cells [lmap name $argv {file join $root xschem $name.sch}]
+} else {
+    set cells [lsort [glob -nocomplain -directory [file join $root xschem] *.sch]]
+}
 if {[llength $cells] == 0} {
     puts stderr "netlist: no schematic in xschem/"
     exit 1
 }
 foreach schematic $cells {
+    if {![file exists $schematic]} {
+        puts stderr "netlist: no schematic $schematic"
+        exit 1
+    }
     set name [file rootname [file tail $schematic]]
     set target [file join $out $name.spice]
     file delete -force $target

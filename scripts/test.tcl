@@ -19,7 +19,9 @@ proc step {name command} {
 }
 
 # MEASUREMENTS
-step "measurement tests" [list tclsh tests/measure.test]
+foreach suite [lsort [glob -nocomplain -directory tests *.test]] {
+    step "tests [file tail $suite]" [list tclsh $suite]
+}
 
 # SIGNOFF
 set configs [lsort [glob -nocomplain -directory signoff *.toml]]
