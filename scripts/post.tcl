@@ -122,14 +122,15 @@ proc post::generator_period {time generator} {
     return [expr {[lindex $rises 1] - [lindex $rises 0]}]
 }
 
-# Lowest voltage of every booster pin and inner booster node over the run.
-proc post::node_floor {data} {
+# Lowest voltage of every booster pin and inner booster node over the run. The macro benches
+# probe the booster as xdut.xboost, the booster benches as xbooster.
+proc post::node_floor {data {instance xdut.xboost}} {
     set time [measure::column $data time]
     set floor {}
     set pins 0
     foreach name [dict keys $data] {
         set pin [regexp {^v\((gen[pn]|c[ab][1-4][tb])\)$} $name]
-        if {$pin || [string match {v(xdut.xboost.*)} $name]} {
+        if {$pin || [string match "v($instance.*)" $name]} {
             lappend floor [measure::minimum $time [measure::column $data $name] [lindex $time 0] [lindex $time end]]
             incr pins $pin
         }
@@ -140,18 +141,32 @@ proc post::node_floor {data} {
     return [tcl::mathfunc::min {*}$floor]
 }
 
+# Cycles from empty storage to 3.3 V, and the node floor over the whole record.
+proc post::charging {data} {
+    set time [measure::column $data time]
+    set period [generator_period $time [measure::column $data gen]]
+    set t_3v3 [measure::crossing $time [measure::column $data v(vstore)] 3.3 rise 1]
+    return [list cycles_to_3v3 [expr {int(ceil($t_3v3 / $period))}] vmin_v [node_floor $data]]
+}
+
+# The unloaded run writes system_charge.txt and ends at the 3.3 V crossing, the loaded run
+# system.txt with calibration and regulation too.
 proc post::system {folder} {
+    set loaded [file exists [file join $folder system.txt]]
+    set unloaded [file exists [file join $folder system_charge.txt]]
+    if {$loaded && $unloaded} {
+        error "both system.txt and system_charge.txt in $folder"
+    }
+    if {$unloaded} {
+        return [charging [load $folder system_charge]]
+    }
     set data [load $folder system]
     set time [measure::column $data time]
-    set vstore [measure::column $data v(vstore)]
     set vout [measure::column $data v(vout)]
     set ready [measure::column $data v(ready)]
     set switch_on [measure::column $data v(xdut.sw_on)]
-    set start [lindex $time 0]
     set end [lindex $time end]
 
-    set period [generator_period $time [measure::column $data gen]]
-    set t_3v3 [measure::crossing $time $vstore 3.3 rise 1]
     set t_on [measure::crossing $time $switch_on 1.5 rise 1]
     set t_ready [measure::crossing $time $ready 0.6 rise 1]
     if {$end - $t_ready < 20e-3 * 0.999} {
@@ -162,12 +177,10 @@ proc post::system {folder} {
     set settled [measure::last_outside $time $vout 1.176 1.224]
     set done [expr {max($t_ready, $settled)}]
     set error_v [expr {max(1.2 - [measure::minimum $time $vout $t_ready $end], [measure::maximum $time $vout $t_ready $end] - 1.2)}]
-    return [list \
-        cycles_to_3v3 [expr {int(ceil($t_3v3 / $period))}] \
+    return [concat [charging $data] [list \
         t_ready_ms [expr {($done - $t_on) * 1e3}] \
         vout_err_pct [expr {$error_v / 1.2 * 100}] \
-        vout_peak_v [measure::maximum $time $vout $t_on $end] \
-        vmin_v [node_floor $data]]
+        vout_peak_v [measure::maximum $time $vout $t_on $end]]]
 }
 
 # An on-period counts when READY rose in it and VOUT then stayed within 2% of 1.2 V until the
@@ -187,6 +200,7 @@ proc post::burst {folder} {
     set readies [measure::crossings $time $ready 0.6 rise]
     set good 0
     set bursts 0
+    set vout_min {}
     foreach t_on [measure::crossings $time $switch_on 1.5 rise] {
         # COMP toggles while the controller calibrates, so the turn-off is the first fall after
         # READY, and an on-period ends at the next SW_ON fall whether READY came or not.
@@ -200,6 +214,7 @@ proc post::burst {folder} {
         set t_off [first_after $offs $t_ready "turn-off"]
         set low [measure::minimum $time $vout $t_ready $t_off]
         set high [measure::maximum $time $vout $t_ready $t_off]
+        lappend vout_min $low
         set within [expr {$low >= 1.176 && $high <= 1.224}]
         set fresh [expr {$bursts == 1 || [measure::maximum $time $hold $t_on $t_ready] > 0.6}]
         if {$within && $fresh} {
@@ -209,20 +224,203 @@ proc post::burst {folder} {
     if {$bursts == 0} {
         error "no on-period ends in the run"
     }
-    return [list good_bursts $good bursts $bursts]
+    if {[llength $vout_min] == 0} {
+        error "READY rose in no on-period"
+    }
+    return [list good_bursts $good bursts $bursts vout_min_v [tcl::mathfunc::min {*}$vout_min]]
 }
 
-# The last four generator cycles judge the held level, and the whole run the node floor.
+# The held level is judged over the last 40% of the run (two of five generator cycles), once
+# the start from the .ic state has settled. The node floor is taken over the whole run.
+proc post::held_window {time} {
+    set end [lindex $time end]
+    return [list [expr {$end * 0.6}] $end]
+}
+
 proc post::limiter {folder} {
     set data [load $folder limiter]
     set time [measure::column $data time]
     set vstore [measure::column $data v(vstore)]
-    set end [lindex $time end]
-    set from [expr {$end * 0.6}]
+    lassign [held_window $time] from end
     return [list \
         vstore_max [measure::maximum $time $vstore $from $end] \
         vstore_min [measure::minimum $time $vstore $from $end] \
         vmin_v [node_floor $data]]
+}
+
+# BOOSTER BENCHES
+
+# The booster benches instantiate the booster as xbooster, on nets named as its pins.
+proc post::booster_charge {folder} {
+    set data [load $folder booster_charge]
+    set time [measure::column $data time]
+    set period [generator_period $time [measure::column $data gen]]
+    set t_3v3 [measure::crossing $time [measure::column $data v(vstore)] 3.3 rise 1]
+    return [list cycles_to_3v3 [expr {$t_3v3 / $period}] vmin_v [node_floor $data xbooster]]
+}
+
+# A run cut short would read low, so it must span the ten cycles the deck asks for.
+proc post::booster_slow {folder} {
+    set data [load $folder booster_slow]
+    set time [measure::column $data time]
+    set start [lindex $time 0]
+    set end [lindex $time end]
+    set cycles [expr {($end - $start) / [generator_period $time [measure::column $data gen]]}]
+    if {$cycles < 10 * 0.999} {
+        error "the run spans [format %.3g $cycles] generator cycles, short of 10"
+    }
+    return [list vstore_max_v [measure::maximum $time [measure::column $data v(vstore)] $start $end]]
+}
+
+proc post::booster_stress {folder} {
+    set data [load $folder booster_stress]
+    set time [measure::column $data time]
+    set vstore [measure::column $data v(vstore)]
+    lassign [held_window $time] from end
+    set devices [booster_devices [file join $folder cells.spice] xbooster]
+    return [list \
+        vstore_max [measure::maximum $time $vstore $from $end] \
+        vstore_min [measure::minimum $time $vstore $from $end] \
+        vmin_v [node_floor $data xbooster] \
+        stress_v [dict get [stress $data $devices $from $end] volts]]
+}
+
+# Largest voltage between two terminals of one device over the window, with the device and
+# the pair of nets. Each device is {name {net net ...}}, a net being a column or 0 for ground.
+proc post::stress {data devices from to} {
+    set time [measure::column $data time]
+    set ground [lrepeat [llength $time] 0.0]
+    set pairs [dict create]
+    set worst [dict create volts -1 device "" pair ""]
+    foreach device $devices {
+        lassign $device name nets
+        set nets [lsort -unique $nets]
+        foreach first $nets {
+            foreach second [lrange $nets [expr {[lsearch -exact $nets $first] + 1}] end] {
+                set pair [list $first $second]
+                if {![dict exists $pairs $pair]} {
+                    set a [expr {$first eq "0" ? $ground : [measure::column $data $first]}]
+                    set b [expr {$second eq "0" ? $ground : [measure::column $data $second]}]
+                    set across [lmap x $a y $b {expr {abs($x - $y)}}]
+                    dict set pairs $pair [measure::maximum $time $across $from $to]
+                }
+                if {[dict get $pairs $pair] > [dict get $worst volts]} {
+                    set worst [dict create volts [dict get $pairs $pair] device $name pair $pair]
+                }
+            }
+        }
+    }
+    if {[dict get $worst device] eq ""} {
+        error "no device with two distinct nets"
+    }
+    return $worst
+}
+
+# Every device of the booster subcircuit in a netlist, flattened through the subcircuits that
+# the netlist defines, with each net named as its column: a pin as v(pin), VSS as 0 and an
+# inner net under the instance path. Wire loads are not devices and are left out.
+proc post::booster_devices {path instance} {
+    set circuits [subcircuits $path]
+    if {![dict exists $circuits booster]} {
+        error "$path defines no booster subcircuit"
+    }
+    set pins [dict create 0 0]
+    foreach pin [dict get $circuits booster ports] {
+        dict set pins $pin [expr {$pin eq "vss" ? "0" : "v($pin)"}]
+    }
+    return [flatten $circuits booster $instance $pins]
+}
+
+proc post::flatten {circuits name path nets} {
+    set devices {}
+    foreach words [dict get $circuits $name lines] {
+        set instance [lindex $words 0]
+        set count [lsearch -glob $words *=*]
+        if {$count < 0} {
+            set count [llength $words]
+        }
+        set model [lindex $words [expr {$count - 1}]]
+        set connected {}
+        foreach net [lrange $words 1 [expr {$count - 2}]] {
+            lappend connected [expr {[dict exists $nets $net] ? [dict get $nets $net] : "v($path.$net)"}]
+        }
+        if {[dict exists $circuits $model]} {
+            set ports [dict get $circuits $model ports]
+            if {[llength $ports] != [llength $connected]} {
+                error "$instance in $name has [llength $connected] nets, $model has [llength $ports] ports"
+            }
+            set inner [dict create 0 0]
+            foreach port $ports net $connected {
+                dict set inner $port $net
+            }
+            lappend devices {*}[flatten $circuits $model $path.$instance $inner]
+        } elseif {$model ne "cparasitic"} {
+            lappend devices [list $path.$instance $connected]
+        }
+    }
+    return $devices
+}
+
+# Subcircuits of a SPICE netlist, keyed by lower-case name, each with its ports and its
+# instance lines as lists of words.
+proc post::subcircuits {path} {
+    if {[catch {open $path r} handle]} {
+        error "cannot read $path: $handle"
+    }
+    set text [string tolower [read $handle]]
+    close $handle
+
+    set statements {}
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $statements] > 0} {
+            lset statements end "[lindex $statements end] [string range $line 1 end]"
+        } else {
+            lappend statements $line
+        }
+    }
+
+    set circuits [dict create]
+    set name ""
+    foreach statement $statements {
+        set words [regexp -all -inline {\S+} $statement]
+        switch -- [lindex $words 0] {
+            .subckt {
+                if {$name ne ""} {
+                    error "$path: .subckt [lindex $words 1] inside $name"
+                }
+                set name [lindex $words 1]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string match *=* $word] || $word eq "params:"} {
+                        break
+                    }
+                    lappend ports $word
+                }
+                dict set circuits $name [dict create ports $ports lines {}]
+            }
+            .ends {
+                if {$name eq ""} {
+                    error "$path: .ends outside a subcircuit"
+                }
+                set name ""
+            }
+            default {
+                if {$name ne "" && [string index $statement 0] ne "."} {
+                    dict with circuits $name {
+                        lappend lines $words
+                    }
+                }
+            }
+        }
+    }
+    if {$name ne ""} {
+        error "$path: subcircuit $name has no .ends"
+    }
+    return $circuits
 }
 
 # THRESHOLD BENCH
@@ -271,7 +469,8 @@ proc post::first_after {times after what} {
 # ENTRY
 
 proc post::figures {bench folder} {
-    if {$bench ni {ldo_dc ldo_ac ldo_step ldo_start limiter_ac standby active trim system burst limiter}} {
+    if {$bench ni {ldo_dc ldo_ac ldo_step ldo_start limiter_ac standby active trim system burst limiter
+            booster_charge booster_slow booster_stress}} {
         error "no figures for bench $bench"
     }
     return [$bench $folder]

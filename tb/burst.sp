@@ -10,9 +10,11 @@ XDUT GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B 
 + VSTORE VREF VOUT CLK RST_N READY 0 boult
 
 * LOAD
-* The system enables its 200 uA load from READY over about 100 us (an RC on READY), as a sensor
-* front end brings up its bias, and draws it as a resistance so a dead VOUT is not pulled below ground.
-RENABLE READY LOAD_ENABLE 100k
+* The system enables its 200 uA load from READY over about 100 us, as a sensor front end brings
+* up its bias, and draws it as a resistance so a dead VOUT is not pulled below ground. The enable
+* RC hangs on a copy of READY, so READY's rail buffer drives no current into it.
+BREADY READY_COPY 0 V = v(ready)
+RENABLE READY_COPY LOAD_ENABLE 100k
 CENABLE LOAD_ENABLE 0 1n
 BLOAD VOUT 0 I = v(vout) * {iload} / {vref} * v(load_enable) / {vref}
 

@@ -3,6 +3,7 @@ BOULT whole macro charged from empty storage by the generator
 .param vdd=3.0 vref=1.2 rstn=1
 .csparam fgen={fgen}
 .csparam vref={vref}
+.csparam iload={iload}
 .include ../spice/boult.spice
 .include external.spice
 
@@ -25,20 +26,31 @@ let t_on = time[length(time) - 1]
 * CLOCK FROM SW_ON
 let half = clock_period / 2 - 20n
 alter @vclk[pulse] = [ 0 $&vref $&t_on 20n 20n $&half $&clock_period ]
-delete all
-stop when v(ready) > 0.6
-resume
-let t_ready = time[length(time) - 1]
 
-* REGULATION AFTER READY
-let t_end = t_ready + 20m
-delete all
-stop when time > $&t_end
-resume
-if vecmax(v(vstore)) < 3.3
+* The unloaded run gives only the charging figures, so it ends at the 3.3 V crossing. The
+* loaded run goes on to READY and 20 ms of regulation.
+if iload = 0
+  set record = system_charge.txt
+  if vecmax(v(vstore)) < 3.3
+    delete all
+    stop when v(vstore) > 3.3
+    resume
+  end
+else
+  set record = system.txt
   delete all
-  stop when v(vstore) > 3.3
+  stop when v(ready) > 0.6
   resume
+  let t_ready = time[length(time) - 1]
+  let t_end = t_ready + 20m
+  delete all
+  stop when time > $&t_end
+  resume
+  if vecmax(v(vstore)) < 3.3
+    delete all
+    stop when v(vstore) > 3.3
+    resume
+  end
 end
 
 * FIGURES
@@ -47,5 +59,5 @@ echo "points = $&points"
 let gen = v(emf) - v(genn)
 set wr_singlescale
 set wr_vecnames
-wrdata system.txt gen v(vstore) v(vout) v(ready) v(xdut.sw_on) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t) v(xdut.xboost.charge_a) v(xdut.xboost.charge_b) v(xdut.xboost.gate_a) v(xdut.xboost.gate_b) v(xdut.xboost.upper_a) v(xdut.xboost.upper_b) v(xdut.xboost.lower_a) v(xdut.xboost.lower_b) v(xdut.xboost.mid_a) v(xdut.xboost.mid_b) v(xdut.xboost.series_a) v(xdut.xboost.series_b) v(xdut.xboost.out_a) v(xdut.xboost.out_b) v(xdut.xboost.xcompa.sense) v(xdut.xboost.xcompb.sense) v(xdut.xboost.xdiodea.sense) v(xdut.xboost.xdiodeb.sense)
+wrdata $record gen v(vstore) v(vout) v(ready) v(xdut.sw_on) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t) v(xdut.xboost.charge_a) v(xdut.xboost.charge_b) v(xdut.xboost.gate_a) v(xdut.xboost.gate_b) v(xdut.xboost.upper_a) v(xdut.xboost.upper_b) v(xdut.xboost.lower_a) v(xdut.xboost.lower_b) v(xdut.xboost.mid_a) v(xdut.xboost.mid_b) v(xdut.xboost.series_a) v(xdut.xboost.series_b) v(xdut.xboost.out_a) v(xdut.xboost.out_b) v(xdut.xboost.xcompa.sense) v(xdut.xboost.xcompb.sense) v(xdut.xboost.xdiodea.sense) v(xdut.xboost.xdiodeb.sense)
 .endc

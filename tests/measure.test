@@ -661,16 +661,29 @@ set burst_hold {0 0 1.1e-3 0 1.101e-3 1.2 1.4e-3 1.2 1.401e-3 0 5.1e-3 0 5.101e-
 
 test burst-1 {two fresh bursts within 2%} -body {
     post::figures burst [burst_case burst_ok $burst_vout $burst_hold]
-} -result {good_bursts 2 bursts 2}
+} -result {good_bursts 2 bursts 2 vout_min_v 1.2}
 
 test burst-2 {a dip below 2% in the second burst counts it out} -body {
     post::figures burst [burst_case burst_dip {0 0 1.4e-3 1.2 3e-3 1.2 3.1e-3 0 5.4e-3 1.2 6e-3 1.2 6.01e-3 1.17 \
         6.02e-3 1.2 7e-3 1.2 7.1e-3 0 8e-3 0} $burst_hold]
-} -result {good_bursts 1 bursts 2}
+} -result {good_bursts 1 bursts 2 vout_min_v 1.17}
 
 test burst-3 {a second burst without HOLD is not a fresh calibration} -body {
     post::figures burst [burst_case burst_stale $burst_vout {0 0 1.1e-3 0 1.101e-3 1.2 1.4e-3 1.2 1.401e-3 0 8e-3 0}]
-} -result {good_bursts 1 bursts 2}
+} -result {good_bursts 1 bursts 2 vout_min_v 1.2}
+
+test burst-5 {the lowest VOUT after READY is taken from either burst} -body {
+    set first [figure [post::figures burst [burst_case burst_low_first {0 0 1.4e-3 1.2 2e-3 1.2 2.01e-3 1.19 \
+        2.02e-3 1.2 3e-3 1.2 3.1e-3 0 5.4e-3 1.2 6e-3 1.2 6.01e-3 1.18 6.02e-3 1.2 7e-3 1.2 7.1e-3 0 8e-3 0} $burst_hold]] vout_min_v]
+    set second [figure [post::figures burst [burst_case burst_low_second {0 0 1.4e-3 1.2 2e-3 1.2 2.01e-3 1.18 \
+        2.02e-3 1.2 3e-3 1.2 3.1e-3 0 5.4e-3 1.2 6e-3 1.2 6.01e-3 1.19 6.02e-3 1.2 7e-3 1.2 7.1e-3 0 8e-3 0} $burst_hold]] vout_min_v]
+    list [near $first 1.18 1e-9] [near $second 1.18 1e-9]
+} -result {ok ok}
+
+test burst-6 {a dip before READY is not counted} -body {
+    figure [post::figures burst [burst_case burst_early_dip {0 0 1.2e-3 1.2 1.3e-3 1.2 1.31e-3 1.0 1.32e-3 1.2 \
+        3e-3 1.2 3.1e-3 0 5.4e-3 1.2 7e-3 1.2 7.1e-3 0 8e-3 0} $burst_hold]] vout_min_v
+} -result 1.2
 
 test burst-4 {a run with no on-period fails} -body {
     set path [folder burst_none]
@@ -736,6 +749,29 @@ test system-5 {the floor stays on a pin that is lower than every inner node} -bo
     dict set data v(xdut.xboost.lower_a) [corners $time {0 0 0.04 -0.05 0.1 0}]
     near [post::node_floor $data] -0.15 1e-9
 } -result ok
+
+test system-6 {the unloaded record gives only the charging figures} -body {
+    set path [system_case system_charge 0.0875 $booster_pins]
+    file rename [file join $path system.txt] [file join $path system_charge.txt]
+    set figures [post::figures system $path]
+    list [dict keys $figures] [figure $figures cycles_to_3v3] [near [figure $figures vmin_v] -0.15 1e-9]
+} -result {{cycles_to_3v3 vmin_v} 8 ok}
+
+test system-7 {an unloaded record that never reaches 3.3 V fails} -body {
+    set path [system_case system_charge_low 0.07 $booster_pins]
+    file rename [file join $path system.txt] [file join $path system_charge.txt]
+    post::figures system $path
+} -returnCodes error -match glob -result {no rise crossing 1 of 3.3*}
+
+test system-8 {both records in one folder fail} -body {
+    set path [system_case system_both 0.0875 $booster_pins]
+    file copy [file join $path system.txt] [file join $path system_charge.txt]
+    post::figures system $path
+} -returnCodes error -match glob -result {both system.txt and system_charge.txt in *}
+
+test system-9 {no record fails} -body {
+    post::figures system [folder system_none]
+} -returnCodes error -match glob -result {cannot read *system.txt*}
 
 proc limiter_case {name} {
     set path [folder $name]
