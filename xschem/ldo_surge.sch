@@ -10,69 +10,51 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=REF}
 C {ipin.sym} -300 -80 0 0 {name=p4 lab=NBIAS}
 C {opin.sym} -300 -40 0 0 {name=p5 lab=GATE}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VSW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=36u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=SENSE}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=REF}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {20 units, trips about 27 mV high} 50 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=SENSE}
+T {nine 4u/4u units on REF} 50 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=4u w=28u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=DRIVE}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=FB}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
-T {1/20 of M1} 250 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {seven units on FB, overtakes REF about 9 mV high} 250 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M3 l=2u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=NBIAS}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
-T {4 units, 144 nA} 450 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {eight NBIAS units, about 0.3 uA} 450 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=VSW}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=SENSE}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=SENSE}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VSW}
-T {small sense node} 650 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M5 l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror of the REF side} 650 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M5 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=VSW}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=SENSE}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=DRIVE}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=VSW}
-T {5 times the sense current} 50 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l21 lab=DRIVE}
-C {lab_pin.sym} 180 200 0 0 {name=l22 lab=NBIAS}
-C {lab_pin.sym} 220 230 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 220 200 0 1 {name=l24 lab=VSS}
-T {72 nA holds DRIVE low at rest} 250 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M7 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l25 lab=DRIVE}
+T {holds DRIVE at VSW while REF leads} 50 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l21 lab=VSW}
+C {lab_pin.sym} 180 200 0 0 {name=l22 lab=DRIVE}
+C {lab_pin.sym} 220 230 0 1 {name=l23 lab=DRIVE}
+C {lab_pin.sym} 220 200 0 1 {name=l24 lab=VSW}
+T {takes the excess of FB over REF} 250 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 200 0 0 {name=M8 l=0.5u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=l25 lab=VSW}
 C {lab_pin.sym} 380 200 0 0 {name=l26 lab=DRIVE}
-C {lab_pin.sym} 420 230 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 420 200 0 1 {name=l28 lab=VSS}
-T {drive diode} 450 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M8 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l29 lab=MIRROR}
-C {lab_pin.sym} 580 200 0 0 {name=l30 lab=DRIVE}
-C {lab_pin.sym} 620 230 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 620 200 0 1 {name=l32 lab=VSS}
-T {10 times M7} 650 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l33 lab=VSW}
-C {lab_pin.sym} -20 400 0 0 {name=l34 lab=MIRROR}
-C {lab_pin.sym} 20 430 0 1 {name=l35 lab=MIRROR}
-C {lab_pin.sym} 20 400 0 1 {name=l36 lab=VSW}
-T {mirror diode} 50 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 370 0 1 {name=l37 lab=VSW}
-C {lab_pin.sym} 180 400 0 0 {name=l38 lab=MIRROR}
-C {lab_pin.sym} 220 430 0 1 {name=l39 lab=LIMIT}
-C {lab_pin.sym} 220 400 0 1 {name=l40 lab=VSW}
-T {pull-up, up to about 7 uA} 250 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=M11 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l41 lab=LIMIT}
-C {lab_pin.sym} 380 400 0 0 {name=l42 lab=GATE}
-C {lab_pin.sym} 420 430 0 1 {name=l43 lab=GATE}
-C {lab_pin.sym} 420 400 0 1 {name=l44 lab=VSW}
-T {1/33 of the pass device, stops the pull-up near the no-load gate level} 450 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 230 0 1 {name=l27 lab=LIMIT}
+C {lab_pin.sym} 420 200 0 1 {name=l28 lab=VSW}
+T {ten times M7} 450 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M9 l=0.5u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l29 lab=LIMIT}
+C {lab_pin.sym} 580 200 0 0 {name=l30 lab=GATE}
+C {lab_pin.sym} 620 230 0 1 {name=l31 lab=GATE}
+C {lab_pin.sym} 620 200 0 1 {name=l32 lab=VSW}
+T {1/33 of the pass device, stops the pull-up near the no-load gate level} 650 240 0 0 0.2 0.2 {}
