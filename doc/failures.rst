@@ -131,3 +131,21 @@ Limiter bench starts near 0 V
    The limiter bench sets its storage node to 3.3 V with .ic, but the operating point fails and
    ngspice falls back to a transient one, so the run starts at about 0.08 V. It is left so, and
    the held level is judged over the last four of ten cycles.
+
+Burst bench loaded READY
+   The burst bench enabled its load through 100 kOhm into 1 nF straight from READY, so READY's
+   rail buffer sourced 12 uA from VOUT the moment it rose. VOUT fell 34 mV in 3.3 us at tt while
+   the 200 uA load was at 3% of its value, and that dip, not the load ramp, failed the burst count.
+   The enable RC now hangs on a bench copy of v(ready), which draws nothing from READY.
+
+LDO first stage too slow for a small step
+   With a fixed 18 nA first stage the loop crossed over near 10 kHz, and at no load only the pass
+   device answered the first microseconds of a step through the Miller capacitor. A 0 to 12 uA
+   step pulled VOUT 33 mV low (tt). The tail now gets a 1/200 copy of the pass current through a
+   3:1 mirror (about 0.2% of the pass current), and sag and surge comparators whose trip points
+   are set by finger ratios in their input pairs act about 9 mV off the reference.
+
+LDO sag and surge paths oscillated against each other
+   With higher output gain in the two transient paths, each one's correction tripped the other,
+   and VOUT moved by 15 mV peak to peak at rest (tt). The paths now deliver at most about 2 uA
+   pulling down and 2.9 uA pulling up, which holds the 12 uA step inside 2% without the cycle.
