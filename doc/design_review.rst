@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reading it against the specification, by hand
 arithmetic and with the kit's model files. Each finding below was fixed in the plan. A second
-reading of the plan found two more cases, listed after the first eight.
+reading of the plan found two more cases, listed after the first eight. Findings 11 to 21 come
+from the review of the first transistor-level landing.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +86,71 @@ reading of the plan found two more cases, listed after the first eight.
        the pin above the first capacitor top, so they block reverse current too.
      - Project row ``slow_start`` (at least 3.3 V from empty at 1.2 V and 5 Hz, every corner).
        Met at tt (4.39 V) and ff_hot (3.93 V); the ss_cold run stops early, so it is pending.
+   * - 11
+     - The burst bench enabled its load through 100 kOhm into 1 nF on READY, so READY's rail buffer
+       sourced 12 uA from VOUT as it rose and VOUT fell 34 mV in 3.3 us.
+     - serious
+     - The enable RC hangs on a bench copy of v(ready), and the load still ramps over about 100 us.
+     - Row ``function_typical``. The burst bench prints ``vout_min_v`` after READY.
+   * - 12
+     - The LDO's 18 nA first stage gave a 10 kHz crossover, and its sag and surge paths acted only
+       27 mV off, outside the 24 mV band.
+     - serious
+     - Adaptive first-stage bias, and transient paths about 9 mV off the reference (see 18, 19).
+     - Rows ``function_typical``, ``ldo_phase_margin`` and ``ldo_phase_margin_light`` (0, 5, 200
+       and 500 uA), ``ldo_step_floor``, ``ldo_step_peak``.
+   * - 13
+     - The trim bench's operating point failed at tt and in 15 of 60 mismatch runs, and the trim
+       and limiter operating points came only from the transient fallback.
+     - serious
+     - Every bench starts from a state it reaches by itself. A stopped run is a miss.
+     - Every run of CI gives a value or stands on the pending list with its reason.
+   * - 14
+     - The ff_hot system run recorded as stopped finished in the clean-clone CI, so three pending
+       rows described a failure that CI did not see.
+     - serious
+     - The pending list and the README's figures are written from one named CI run.
+     - The CI run's report against signoff/pending.
+   * - 15
+     - CI took 456 CPU-minutes, about 3.8 h on a 2-core machine.
+     - serious
+     - The unloaded system run ends at 3.3 V, and the trim bench takes its thresholds in one short
+       ramp near them. .ci/run prints its wall and CPU time.
+     - The README records both for the CI run of the commit.
+   * - 16
+     - The node floor missed at ss_cold and ff_hot while charging and at tt while limiting, since
+       nothing conducts between 0 and -0.3 V.
+     - serious
+     - A Schottky clamp sized at 0 C from the measured drag current (see 20).
+     - Rows ``node_floor_charging`` and ``node_floor_limiting``.
+   * - 17
+     - ``booster_stress`` read 3.77 V (tt) and 3.93 V (ff_hot) across the output comparator's sink
+       and a top-gate pull-down.
+     - serious
+     - Cascode those devices.
+     - Project row ``booster_stress``, every corner.
+   * - 18
+     - An adaptive copy of a few percent would put the no-load crossover at 3.5 times the pass pole,
+       and the tail would run away while the gate slews.
+     - serious
+     - The copy is 1/200 of the pass device into a 3:1 mirror, about 0.2% of the pass current.
+     - ``ldo_ac`` at 0, 5, 200 and 500 uA at every corner.
+   * - 19
+     - At no load only the pass device answers a step through the Miller capacitor, so a 12 uA step
+       falls about 30 mV in 3 us.
+     - serious
+     - Sag and surge comparators, off at rest, act about 9 mV off the reference.
+     - Project rows ``ldo_light_step_floor``, ``ldo_light_step_peak``, ``ldo_ramp_floor`` and
+       ``ldo_ramp_peak``, and row ``function_typical``.
+   * - 20
+     - A minimum schottky_nbl1 holds -0.3 V only up to about 2 uA at 0 C, against about 100 uA of
+       drag at a stack onset.
+     - serious
+     - Size the clamp at 0 C from the measured drag current, with its leakage at 70 C written down.
+     - Row ``node_floor_charging`` at ss_cold.
+   * - 21
+     - The calibration table left out the soft-start, whose slew to the 1 V reset release brings
+       the sum to about 1.01 ms.
+     - minor
+     - Counted. The soft-start time constant went from 35 us to 30 us with the LDO rework.
+     - Row ``calibration_time`` at every corner.

@@ -436,8 +436,9 @@ proc post::trim {folder} {
     set vout [measure::column $data v(vout)]
     set ready [measure::column $data v(ready)]
 
+    # One pass: the first COMP rise is the untrimmed turn-on, and the first COMP fall after READY
+    # the trimmed turn-off (COMP toggles while the controller calibrates).
     set v_on [measure::value_at_crossing $time $vstore $comp 1.5 rise 1]
-    set v_off_untrimmed [measure::value_at_crossing $time $vstore $comp 1.5 fall 1]
     set t_ready [measure::crossing $time $ready 0.6 rise 1]
     set t_off [first_after [measure::crossings $time $comp 1.5 fall] $t_ready "COMP fall after READY"]
     set code 0
@@ -451,7 +452,6 @@ proc post::trim {folder} {
     }
     return [list \
         v_on $v_on \
-        v_off_untrimmed $v_off_untrimmed \
         v_off [measure::value_at $time $vstore $t_off] \
         trim_code $code \
         vout_peak_v [measure::maximum $time $vout [lindex $time 0] [lindex $time end]]]

@@ -10,11 +10,21 @@
 XRBIASP GENP VSS VSS rhigh w=0.5e-6 l=68e-6 m=1 b=0
 XRBIASN GENN VSS VSS rhigh w=0.5e-6 l=68e-6 m=1 b=0
 
+* PIN CLAMPS
+* Near each zero crossing neither NMOS clamp conducts, and stack onsets drag the low pin. With
+* ideal clamps the drag peaked at 7 uA at 0 C and 57 uA at 70 C (1.5 V amplitude, limiter
+* holding). 55 minimum units hold -0.3 V up to 108 uA at ss and 0 C, twice the worst drag, and
+* leak 0.84 uA at 1.6 V and 70 C, from the generator only. The array is one instance with Nx,
+* because the model's series resistance falls with Nx and not with the unit area, and never
+* from VSTORE, since the kit's Schottky leaks 22 uA at 3 V for 10 x 10 um.
+XDCLAMPP VSS GENP VSS schottky_nbl1 l=1u w=0.3u Nx=55 Ny=1
+XDCLAMPN VSS GENN VSS schottky_nbl1 l=1u w=0.3u Nx=55 Ny=1
+
 * BRANCH A
 XMCLAMPA GENN GENP VSS VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=827u pd=827u ; carries the other branch's stack current, 25 Ohm at 1 V drive
-XMBOTA2 CA2B GENP GENN VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=34p ad=34p ps=207u pd=207u ; 100 Ohm at 1 V across the pins
-XMBOTA3 CA3B GENP GENN VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=34p ad=34p ps=207u pd=207u
-XMBOTA4 CA4B GENP GENN VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=34p ad=34p ps=207u pd=207u
+XMBOTA2 CA2B GENP GENN VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=827u pd=827u ; the pins reach only 0.75 V at ss and 0 C, where 100u let the stack stall near 2.1 V
+XMBOTA3 CA3B GENP GENN VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=827u pd=827u
+XMBOTA4 CA4B GENP GENN VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=827u pd=827u
 
 * charge switches
 XMCHGA1 GENP GATE_A CA1T CA1T sg13_hv_pmos w=200u l=0.45u ng=20 as=68p ad=68p ps=414u pd=414u ; 165 Ohm at 1 V, small beside the 1 kOhm source
@@ -46,6 +56,17 @@ XMSDNA SERIES_A GENN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps
 XMOUTA CA4T OUT_A VSTORE VSTORE sg13_hv_pmos w=200u l=0.45u ng=20 as=68p ad=68p ps=414u pd=414u ; 30 Ohm with the gate at ground
 XdiodeA CA4T VSTORE OUT_A CA2B VSS booster_diode_comp
 
+* inner clamps
+* Capacitive drag through the charge switches takes the bottom plates, the top-gate net and the
+* charge-gate net below ground at start-up and at ss and 0 C. Ideal clamps there carried at most
+* 3.7 uA on a plate and 0.9 uA on a gate at 0 C. 10 units hold -0.3 V to 20 uA and 2 units to
+* 4 uA at ss and 0 C. At 70 C they leak 1.8 uA at 3 V and 1.1 uA at 3.6 V, from the stack.
+XDPLATEA2 VSS CA2B VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=1
+XDPLATEA3 VSS CA3B VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=1
+XDPLATEA4 VSS CA4B VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=1
+XDUPPERA VSS UPPER_A VSS schottky_nbl1 l=1u w=0.3u Nx=2 Ny=1
+XDGATEA VSS GATE_A VSS schottky_nbl1 l=1u w=0.3u Nx=2 Ny=1
+
 * wire loads on the long gate nets
 XwA1 CHARGE_A VSS cparasitic c=20f
 XwA2 GATE_A VSS cparasitic c=20f
@@ -56,9 +77,9 @@ XwA6 OUT_A VSS cparasitic c=20f
 
 * BRANCH B
 XMCLAMPB GENP GENN VSS VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=827u pd=827u ; carries the other branch's stack current, 25 Ohm at 1 V drive
-XMBOTB2 CB2B GENN GENP VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=34p ad=34p ps=207u pd=207u ; 100 Ohm at 1 V across the pins
-XMBOTB3 CB3B GENN GENP VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=34p ad=34p ps=207u pd=207u
-XMBOTB4 CB4B GENN GENP VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=34p ad=34p ps=207u pd=207u
+XMBOTB2 CB2B GENN GENP VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=827u pd=827u ; the pins reach only 0.75 V at ss and 0 C, where 100u let the stack stall near 2.1 V
+XMBOTB3 CB3B GENN GENP VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=827u pd=827u
+XMBOTB4 CB4B GENN GENP VSS sg13_hv_nmos w=400u l=0.45u ng=40 as=136p ad=136p ps=827u pd=827u
 
 * charge switches
 XMCHGB1 GENN GATE_B CB1T CB1T sg13_hv_pmos w=200u l=0.45u ng=20 as=68p ad=68p ps=414u pd=414u ; 165 Ohm at 1 V, small beside the 1 kOhm source
@@ -89,6 +110,13 @@ XMSDNB SERIES_B GENP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps
 * output rectifier
 XMOUTB CB4T OUT_B VSTORE VSTORE sg13_hv_pmos w=200u l=0.45u ng=20 as=68p ad=68p ps=414u pd=414u ; 30 Ohm with the gate at ground
 XdiodeB CB4T VSTORE OUT_B CB2B VSS booster_diode_comp
+
+* inner clamps
+XDPLATEB2 VSS CB2B VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=1
+XDPLATEB3 VSS CB3B VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=1
+XDPLATEB4 VSS CB4B VSS schottky_nbl1 l=1u w=0.3u Nx=10 Ny=1
+XDUPPERB VSS UPPER_B VSS schottky_nbl1 l=1u w=0.3u Nx=2 Ny=1
+XDGATEB VSS GATE_B VSS schottky_nbl1 l=1u w=0.3u Nx=2 Ny=1
 
 * wire loads on the long gate nets
 XwB1 CHARGE_B VSS cparasitic c=20f

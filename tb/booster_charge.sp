@@ -41,32 +41,30 @@ Iload VSTORE 0 1u
 Xbooster GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B CB4T VSTORE 0 booster
 
 .control
+save v(gsrc) v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t)
++ v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t) v(xbooster.charge_a)
++ v(xbooster.gate_a) v(xbooster.upper_a) v(xbooster.lower_a) v(xbooster.mid_a)
++ v(xbooster.series_a) v(xbooster.out_a) v(xbooster.xcompa.sense) v(xbooster.xdiodea.sense)
++ v(xbooster.charge_b) v(xbooster.gate_b) v(xbooster.upper_b) v(xbooster.lower_b)
++ v(xbooster.mid_b) v(xbooster.series_b) v(xbooster.out_b) v(xbooster.xcompb.sense)
++ v(xbooster.xdiodeb.sense) v(xbooster.xdiodea.sink) v(xbooster.xdiodeb.sink)
 let period = 1/fgen
 let tmax = period/200
 let tstop = 45*period
 stop when v(vstore) > 3.3
 tran $&tmax $&tstop 0 $&tmax uic
 let points = length(time)
-
-* CROSSING
-meas tran t33 when v(vstore)=3.3 cross=1
-if t33 > 0
-  let cycles = t33*fgen
-  echo "cycles_to_3v3 = $&cycles"
-else
-  echo "cycles_to_3v3 not reached within 45 cycles"
-end
-
-* NODE FLOOR
-let vmin = 100
-foreach node genp genn ca1t ca2b ca2t ca3b ca3t ca4b ca4t cb1t cb2b cb2t cb3b cb3t cb4b cb4t vstore xbooster.charge_a xbooster.gate_a xbooster.upper_a xbooster.mid_a xbooster.series_a xbooster.out_a xbooster.xcompa.sense xbooster.xdiodea.sense xbooster.charge_b xbooster.gate_b xbooster.upper_b xbooster.mid_b xbooster.series_b xbooster.out_b xbooster.xcompb.sense xbooster.xdiodeb.sense
-  let vnode = vecmin(v($node))
-  if vnode < vmin
-    let vmin = vnode
-  end
-end
-echo "vmin_v = $&vmin"
 echo "points = $&points"
+let gen = v(gsrc) - v(genn)
+set wr_singlescale
+set wr_vecnames
+wrdata booster_charge.txt gen v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t)
++ v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t) v(xbooster.charge_a)
++ v(xbooster.gate_a) v(xbooster.upper_a) v(xbooster.lower_a) v(xbooster.mid_a)
++ v(xbooster.series_a) v(xbooster.out_a) v(xbooster.xcompa.sense) v(xbooster.xdiodea.sense)
++ v(xbooster.charge_b) v(xbooster.gate_b) v(xbooster.upper_b) v(xbooster.lower_b)
++ v(xbooster.mid_b) v(xbooster.series_b) v(xbooster.out_b) v(xbooster.xcompb.sense)
++ v(xbooster.xdiodeb.sense) v(xbooster.xdiodea.sink) v(xbooster.xdiodeb.sink)
 quit
 .endc
 .end

@@ -41,14 +41,17 @@ Iload VSTORE 0 1u
 Xbooster GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B CB4T VSTORE 0 booster
 
 .control
+save v(gsrc) v(genn) v(vstore)
 let period = 1/fgen
 let tmax = period/1000
 let tstop = 10*period
 tran $&tmax $&tstop 0 $&tmax uic
 let points = length(time)
-let vstore_max = vecmax(v(vstore))
-echo "vstore_max_v = $&vstore_max"
 echo "points = $&points"
+let gen = v(gsrc) - v(genn)
+set wr_singlescale
+set wr_vecnames
+wrdata booster_slow.txt gen v(vstore)
 quit
 .endc
 .end

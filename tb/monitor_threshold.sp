@@ -1,16 +1,17 @@
 monitor threshold, storage ramped up at 0.2 V/ms and down at 1 V/ms
 
 * STORAGE NODE
-* The node charges quickly to 2.5 V to save simulated time, rises at 0.2 V/ms with a
-* hold at 3.0 V for the supply current, and then falls at 1 V/ms.
-Vramp ramp 0 PWL(0 0 50u 0 550u 2.5 3.05m 3.0 3.55m 3.0 5.55m 3.4 6.05m 3.4 6.85m 2.6 7.0m 2.6)
+* The run powers up from 0 V (uic), so it needs no operating point. The node holds 3.0 V for
+* the supply current, rises at 0.2 V/ms from 3.05 V through the turn-on and falls at 1 V/ms
+* through the untrimmed turn-off.
+Vramp ramp 0 PWL(0 0 20u 3.0 350u 3.0 400u 3.05 1.4m 3.25 1.45m 3.25 2.0m 2.7)
 Resr ramp STORE 0.1
 Cstore STORE 0 470n
 Vmeter STORE SUPPLY 0
 Rroute SUPPLY VSTORE 10 ; supply routing
 
 * REFERENCE AND LOGIC
-Vref REF_SOURCE 0 {vref}
+Vref REF_SOURCE 0 PWL(0 0 10u {vref})
 Rref REF_SOURCE VREF 10k
 Vlow LOW 0 0
 Rcal LOW CAL_H 10k
@@ -31,7 +32,7 @@ Cload COMP 0 50f
 .save v(VSTORE) v(COMP) i(Vmeter)
 
 .control
-tran 1u 7.0m 0 2u
+tran 1u 2.0m 0 2u uic
 let points = length(time)
 
 let v_on = -1
@@ -39,7 +40,7 @@ let v_off_untrimmed = -1
 let i_store = -1
 meas tran v_on find v(vstore) when v(comp)=1.4 rise=1
 meas tran v_off_untrimmed find v(vstore) when v(comp)=1.4 fall=1
-meas tran i_store avg i(vmeter) from=3.25m to=3.55m
+meas tran i_store avg i(vmeter) from=200u to=350u
 
 if v_on > 0
   echo "v_on = $&v_on"

@@ -1,22 +1,25 @@
-BOULT turn-on and turn-off thresholds, before and after trim
+BOULT turn-on threshold before trim and turn-off threshold after trim
 .param vdd=3.0 vref=1.2 iload=20u
 .csparam vref={vref}
 .include ../spice/boult.spice
 
 * STORAGE RAMP
-* Up at 0.2 V/ms and down at 1 V/ms, twice. The first pass runs with RST_N low, so it turns off
-* untrimmed; the second calibrates during the hold.
-VRAMP RAMP 0 pwl(0 3.05 0.1m 3.05 1.6m 3.35 1.8m 3.35 2.5m 2.65 2.8m 2.65 5.55m 3.2 7.0m 3.2 7.6m 2.6)
+* The run powers up from 0 V (uic), so it needs no operating point, and settles at 3.05 V,
+* below every turn-on. It rises at 0.2 V/ms through the turn-on (3.05 to 3.25 V), holds
+* while the controller calibrates (0.8 ms from a turn-on at 3.25 V still ends before the
+* fall), and falls at 1 V/ms through the trimmed turn-off.
+VRAMP RAMP 0 pwl(0 0 20u 3.05 100u 3.05 1.1m 3.25 2.05m 3.25 2.6m 2.7)
 RESR RAMP VSTORE 0.1
 RSTORE VSTORE STORE 0.1
 CSTORE STORE 0 470n
 
 * SYSTEM SIGNALS
-VREFS REFS 0 {vref}
+* The clock starts at the turn-on: each edge costs time points.
+VREFS REFS 0 pwl(0 0 10u {vref})
 RREF REFS VREF 10k
-VCLK CLKS 0 pulse(0 {vref} 10u 20n 20n 15u 30.5u)
+VCLK CLKS 0 pulse(0 {vref} 1 20n 20n 15u 30.5u)
 RCLK CLKS CLK 1k
-VRST RSTS 0 pwl(0 0 2.75m 0 2.751m {vref})
+VRST RSTS 0 {vref}
 RRST RSTS RST_N 10k
 
 * BLOCKS
@@ -36,7 +39,18 @@ RLOAD VOUT 0 {vref / iload}
 
 .control
 save v(vstore) v(comp) v(vout) v(ready) v(trim_s) v(trim_0) v(trim_1) v(trim_2) v(trim_3) v(trim_4)
-tran 5u 7.6m
+* The time step: the slow ramp moves 1 mV in 5 us and the clock's half period is 15 us, so
+* 5 us is the longest step; the comparator and switch edges set their own steps.
+let clock_period = 1 / 32768
+
+* CLOCK FROM THE TURN-ON
+stop when v(comp) > 1.5
+tran 2u 2.6m 0 5u uic
+let t_on = time[length(time) - 1]
+alter @vclk[pulse] = [ 0 $&vref $&t_on 20n 20n 15u $&clock_period ]
+delete all
+resume
+
 let points = length(time)
 echo "points = $&points"
 set wr_singlescale

@@ -630,9 +630,9 @@ proc trim_case {name sign_points ready_points} {
 
 test trim-1 {thresholds at the COMP edges, the trimmed one after READY} -body {
     set figures [post::figures trim [trim_case trim_ok {0 1.2 8e-3 1.2} {0 0 5.6e-3 0 5.601e-3 1.2 8e-3 1.2}]]
-    list [near [figure $figures v_on] 3.2002 1e-3] [near [figure $figures v_off_untrimmed] 2.9196 1e-3] \
+    list [near [figure $figures v_on] 3.2002 1e-3] [dict exists $figures v_off_untrimmed] \
         [near [figure $figures v_off] 2.7998 1e-3] [figure $figures trim_code] [near [figure $figures vout_peak_v] 1.25 1e-9]
-} -result {ok ok ok -5 ok}
+} -result {ok 0 ok -5 ok}
 
 test trim-2 {the trim sign follows TRIM_S both ways} -body {
     figure [post::figures trim [trim_case trim_plus {0 0 8e-3 0} {0 0 5.6e-3 0 5.601e-3 1.2 8e-3 1.2}]] trim_code

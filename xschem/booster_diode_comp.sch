@@ -20,14 +20,20 @@ C {lab_pin.sym} 320 -130 0 1 {name=l5 lab=VSTORE}
 C {lab_pin.sym} 280 -100 0 0 {name=l6 lab=SENSE}
 C {lab_pin.sym} 320 -70 0 1 {name=l7 lab=GATE}
 C {lab_pin.sym} 320 -100 0 1 {name=l8 lab=VSTORE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=M3 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=M3 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l9 lab=SENSE}
 C {lab_pin.sym} -20 150 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 20 180 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l12 lab=VSS}
-T {about 0.1 uA once the stack has formed, nothing while idle} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=M4 l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 120 0 1 {name=l13 lab=GATE}
+T {about 0.5 uA once the stack has formed, nothing while idle. 20u was too slow for the stack's rise, and the top overshot VSTORE} 60 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=M4 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 120 0 1 {name=l13 lab=SINK}
 C {lab_pin.sym} 280 150 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 320 180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 150 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 40 0 0 {name=M5 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 10 0 1 {name=l17 lab=GATE}
+C {lab_pin.sym} 280 40 0 0 {name=l18 lab=VSTORE}
+C {lab_pin.sym} 320 70 0 1 {name=l19 lab=SINK}
+C {lab_pin.sym} 320 40 0 1 {name=l20 lab=VSS}
+T {cascode from VSTORE, holds the sink drain near 2.5 V} 360 20 0 0 0.2 0.2 {}
