@@ -115,12 +115,26 @@ Floating generator dragged below ground
    Sub-microamp leakage of the series switches at zero crossings dragged the floating coil to
    -0.6 V. Each pin has 200 kOhm of rhigh to VSS.
 
-Open booster failures
-   The node floor misses -0.3 V (-0.306 V at tt, -0.445 V at ss_cold, -0.551 V at ff_hot), the
-   output comparator's sink sees 3.77 V gate to drain with the storage node held at 3.5 V, and a
-   top-gate pull-down sees 3.63 V drain to body. Candidate fixes (a cascode in the output
-   comparator, a new series-gate drive) were tried in scratch runs and not kept, since they
-   regressed other corners. These rows stand on the pending list.
+Booster node floor below -0.3 V
+   Nothing conducted between 0 and -0.3 V near the zero crossings, so leakage and stack onsets
+   dragged the pins to -0.48 V at ss_cold and -0.55 V at ff_hot, and the inner gate and plate
+   nets too. With near-ideal clamps on every node the drag was at most 17 uA while charging and
+   57 uA while limiting (ff_hot). Each pin now has a schottky_nbl1 to VSS with 55 stripes (it
+   holds -0.3 V up to 108 uA at ss and 0 C, and leaks 0.84 uA from the generator at 1.6 V and
+   70 C), and the bottom plates and the top-gate nets have smaller ones. The stripe count sets
+   the size, since the model's series resistance falls with stripes and not with area.
+
+Booster stalled at ss_cold with the plate clamps
+   Once the bottom plates were clamped, charging at ss_cold stopped near 2.1 V, because the
+   pins reach only about 0.75 V there and capacitors 3 and 4 barely charged. The bottom-plate
+   switches went from 100 um to 400 um wide, and ss_cold reaches 3.3 V again.
+
+Booster device stress above 3.6 V
+   The output comparator's sink saw 3.77 V gate to drain, and a top-gate pull-down 3.63 V drain
+   to body, with the storage node held near 3.5 V. The sink now has a cascode gated from VSTORE.
+   The pull-down's drain follows the stack top, which overshot VSTORE by about 0.12 V before the
+   comparator turned on, so the comparator sinks were shortened from 20 um to 5 um and switch
+   about four times faster. The worst pair now has about 50 mV to spare at every corner.
 
 Node floor measured on the pins only
    The system and limiter figures vmin_v first covered the 16 booster pins, while the row names

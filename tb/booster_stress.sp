@@ -61,7 +61,8 @@ save v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v
 + v(xbooster.upper_a) v(xbooster.lower_a) v(xbooster.mid_a) v(xbooster.series_a)
 + v(xbooster.out_a) v(xbooster.xcompa.sense) v(xbooster.xdiodea.sense) v(xbooster.charge_b)
 + v(xbooster.gate_b) v(xbooster.upper_b) v(xbooster.lower_b) v(xbooster.mid_b)
-+ v(xbooster.series_b) v(xbooster.out_b) v(xbooster.xcompb.sense) v(xbooster.xdiodeb.sense) v(xbooster.xdiodea.sink) v(xbooster.xdiodeb.sink)
++ v(xbooster.series_b) v(xbooster.out_b) v(xbooster.xcompb.sense) v(xbooster.xdiodeb.sense)
++ v(xbooster.xdiodea.sink) v(xbooster.xdiodeb.sink)
 let period = 1/fgen
 let tmax = period/200
 let tstop = 5*period
