@@ -141,10 +141,12 @@ Node floor measured on the pins only
    every booster node. The benches now also write the booster's inner nodes and the figure takes
    them too. The figures in the README predate this and cover the pins only.
 
-Limiter bench starts near 0 V
-   The limiter bench sets its storage node to 3.3 V with .ic, but the operating point fails and
-   ngspice falls back to a transient one, so the run starts at about 0.08 V. It is left so, and
-   the held level is judged over the last four of ten cycles.
+Limiter bench started near 0 V
+   The limiter bench set its storage node to 3.3 V with .ic, but the operating point failed and
+   ngspice fell back to a transient one, so the run charged from about 0.08 V. A uic start with
+   only the storage node set stopped at its first step. The bench now powers up from 0 V with
+   uic and precharges the storage capacitor to 3.45 V through a bench switch that opens at
+   100 us, and judges the held level over the last two of five cycles.
 
 Burst bench loaded READY
    The burst bench enabled its load through 100 kOhm into 1 nF straight from READY, so READY's

@@ -14,10 +14,12 @@ RSTORE VSTORE STORE 0.1
 CSTORE STORE 0 470n
 
 * SYSTEM SIGNALS
-* The clock starts at the turn-on: each edge costs time points.
+* The clock starts shortly before the earliest turn-on (3.11 V at 0.4 ms), since each edge
+* costs time points. Starting it at the turn-on with alter and resume crashed ngspice (heap
+* corruption) in about half of the ss_cold runs.
 VREFS REFS 0 pwl(0 0 10u {vref})
 RREF REFS VREF 10k
-VCLK CLKS 0 pulse(0 {vref} 1 20n 20n 15u 30.5u)
+VCLK CLKS 0 pulse(0 {vref} 0.4m 20n 20n 15u 30.5u)
 RCLK CLKS CLK 1k
 VRST RSTS 0 {vref}
 RRST RSTS RST_N 10k
@@ -41,16 +43,7 @@ RLOAD VOUT 0 {vref / iload}
 save v(vstore) v(comp) v(vout) v(ready) v(trim_s) v(trim_0) v(trim_1) v(trim_2) v(trim_3) v(trim_4)
 * The time step: the slow ramp moves 1 mV in 5 us and the clock's half period is 15 us, so
 * 5 us is the longest step; the comparator and switch edges set their own steps.
-let clock_period = 1 / 32768
-
-* CLOCK FROM THE TURN-ON
-stop when v(comp) > 1.5
 tran 2u 2.6m 0 5u uic
-let t_on = time[length(time) - 1]
-alter @vclk[pulse] = [ 0 $&vref $&t_on 20n 20n 15u $&clock_period ]
-delete all
-resume
-
 let points = length(time)
 echo "points = $&points"
 set wr_singlescale
