@@ -52,36 +52,42 @@ From a fresh clone:
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/boult.toml BENCH` runs of the benches of this
-commit (the same decks and options as `signoff run`), on the schematic with estimated wire loads.
-None is from the model or an extracted layout yet. A dash is a run that stopped with "timestep
-too small" (see Simulation notes). Rows that miss or are not measured stand in signoff/pending.
+The figures below come from `signoff sim signoff/boult.toml BENCH` runs on the schematic with
+estimated wire loads, made while the blocks of this commit were finished (the same decks and
+options as `signoff run`). Each names its bench and corner. None is from the model or an extracted
+layout yet, and none is yet from one whole CI run of this commit (see signoff/pending). Rows that
+miss or are not measured stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, good bursts | at least 2 | 0 (VOUT dips to 1.166 V as the load comes on; 2 bursts, both recalibrated) | | | burst |
-| function, VOUT error after READY | at most 3% | 0.48% | 0.57% | - | system |
-| charge_40_cycles | at most 40 | 8 | 13 | 6 | system (iload 0) |
-| calibration_time | at most 1 ms | 0.77 ms | 0.80 ms | - | system |
-| node_floor_charging | at least -0.3 V | -0.243 V | -0.414 V | -0.553 V | system (the 16 pins only; the inner nodes were added to the figure after these runs) |
-| vout_peak_system (project) | at most 1.32 V | 1.206 V | 1.207 V | - | system |
-| turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.134 to 3.165 V over the 41 of 60 seed runs that finished | | | trim |
-| turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.784 to 2.803 V over the same 41 runs | | | trim |
-| limiter_high | at most 3.6 V | 3.511 V | 3.513 V | - | limiter |
-| limiter_low | at least 3.4 V | 3.471 V | 3.472 V | - | limiter |
-| node_floor_limiting | at least -0.3 V | -0.393 V | -0.364 V | - | limiter (pins only, as above) |
-| limiter_phase_margin, 1 uA to 500 uA | at least 45 deg | 48.99 deg worst (ss_cold, 500 uA) over all corners | | | limiter_ac |
-| ldo_regulation, 2.7 to 3.6 V, 0 and 500 uA | 1.164 to 1.236 V | 1.199 to 1.2001 V over all corners | | | ldo_dc |
-| ldo_phase_margin, 0 and 500 uA | at least 45 deg | 55.7 deg worst (ff_hot, no load) over all corners | | | ldo_ac |
-| ldo_step_floor / ldo_step_peak (project) | 1.05 V / 1.32 V | 1.091 to 1.094 V / 1.273 to 1.278 V over all corners | | | ldo_step |
-| booster_stress (project) | at most 3.6 V | 3.77 V | - | 3.93 V | booster_stress |
-| slow_start, 5 Hz (project) | at least 3.3 V | 4.39 V | - | 3.93 V | booster_slow |
-| standby_current | at most 1.5 uA | 0.632 uA | | | standby |
-| active_quiescent (stretch) | at most 15 uA | 6.47 uA | | | active |
+| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1863 V) | | | burst, before the booster clamps |
+| function, VOUT error after READY | at most 3% | 0.21% | 0.22% | 0.20% | system (20 uA), before the booster clamps |
+| calibration_time | at most 1 ms | 0.742 ms | 0.769 ms | 0.705 ms | system (20 uA), before the booster clamps |
+| vout_peak_system (project) | at most 1.32 V | 1.2025 V | 1.2026 V | 1.2024 V | system (20 uA), before the booster clamps |
+| charge_40_cycles | at most 40 | 11 | 15 | 7 | system (20 uA), before the booster clamps |
+| charge_40_cycles | at most 40 | | 10 | 6 | system (no load) |
+| node_floor_charging | at least -0.3 V | | -0.252 V | -0.151 V | system (no load) |
+| turn_on_untrimmed, seeds | 3.0 to 3.3 V | 3.145 to 3.161 V | 3.146 to 3.162 V | 3.144 to 3.161 V | trim, seeds 1 to 4 only |
+| turn_off_trimmed, seeds | 2.75 to 2.85 V | 2.794 to 2.802 V | 2.792 to 2.801 V | 2.794 to 2.803 V | trim, seeds 1 to 4 only |
+| vout_peak_trim (project) | at most 1.32 V | 1.2011 V | 1.2011 V | 1.2009 V | trim, nominal |
+| limiter_high | at most 3.6 V | 3.510 V | 3.512 V | 3.510 V | limiter |
+| limiter_low | at least 3.4 V | 3.463 V | 3.465 V | 3.460 V | limiter |
+| node_floor_limiting | at least -0.3 V | -0.156 V | -0.185 V | -0.179 V | limiter |
+| booster_stress (project) | at most 3.6 V | 3.519 V | 3.552 V | 3.548 V | booster_stress |
+| slow_start, 5 Hz (project) | at least 3.3 V | 3.844 V | 4.137 V | 3.345 V | booster_slow |
+| ldo_regulation, 2.7 to 3.6 V, 0 and 500 uA | 1.164 to 1.236 V | 1.2001 to 1.2002 V | 1.2001 to 1.2002 V | 1.1997 to 1.2002 V | ldo_dc |
+| ldo_phase_margin, 0 / 500 uA | at least 45 deg | 59.8 / 57.8 deg | 64.5 / 60.5 deg | 52.8 / 54.8 deg | ldo_ac |
+| ldo_phase_margin_light, 5 / 200 uA (project) | at least 45 deg | 63.9 / 61.1 deg | 68.0 / 63.6 deg | 57.8 / 58.0 deg | ldo_ac |
+| ldo_light_step, 0 to 12 uA (project) | 1.176 to 1.224 V | 1.1832 to 1.2182 V | 1.1821 to 1.2187 V | 1.1835 to 1.2186 V | ldo_step |
+| ldo_ramp, 200 uA over 100 us (project) | 1.176 to 1.224 V | 1.1860 to 1.2079 V | 1.1853 to 1.2062 V | 1.1859 to 1.2089 V | ldo_step |
+| ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1044 / 1.2706 V | 1.0874 / 1.2808 V | 1.1164 / 1.2700 V | ldo_step |
 
-The tt system run with a 20 uA load took 95,567 accepted time points (the plan's budget is 60k)
-and 867 s of wall time, one thread, on the 8-core machine while other runs shared it (its CPU time
-alone was not recorded). A trim run takes about 40k points (budget 10k).
+The system, burst and trim figures marked "before the booster clamps" were taken with the LDO of
+this commit and the booster before its Schottky clamps, cascodes and wider bottom switches. A tt
+system run with a 20 uA load took 107,060 accepted time points (the plan's budget is 60k) and
+1,112 s of CPU time on one thread. An unloaded system run, which ends at 3.3 V, took 73,032
+points and 798 s at tt with the first-cut blocks. A trim run takes about 25k points (budget 10k),
+and the burst run 104,820 points and 1,145 s.
 
 ## Controller sequence
 
