@@ -27,17 +27,34 @@ Power-on reset threshold follows the thin NMOS threshold
    corners.
 
 Transient runs stopped with NaN at switching events
-   Runs of the macro stopped with "timestep too small" at the monitor's turn-on and turn-off
-   crossings, at the load switch's edges and near the booster's stack onsets. With
-   ``set ngdebug`` ngspice reported a NaN at a node (VSTORE or a generator pin) on every step size
-   down to 1e-17 s, at a time that did not move with reltol, abstol, KLU, trtol, the maximum step,
-   the d_cosim settings or the MIM and resistor models. Trapping floating-point faults in ngspice
-   and in rebuilt PSP and r3_cmc models found no invalid operation, and memcheck found no memory
-   error, so the cause was not found. Any small change to the circuit moved the failure from one
-   run to another. Backward-Euler integration (``maxord=1``) let every failing run that was tried
-   finish, at two to five times the time points, so the project runs with it. The load switch's
-   timing capacitors had already been changed from MIM to thick-oxide gate capacitors while this
-   was being chased, and they stay so, being three times denser.
+   Runs of the macro stopped with "timestep too small" at the monitor's crossings, the load
+   switch's edges and the booster's stack onsets, and every retry down to 1e-17 s saw a NaN.
+   The smallest failing deck is the monitor, load switch and LDO alone, with no controller and
+   plain capacitors in place of the MIM ones, so neither d_cosim nor the MIM model's series
+   resistor is the cause. A switching event taken in a large step makes Newton diverge, because
+   the compiled PSP model has no voltage limiting. Junction voltages reach hundreds of volts in
+   the first iterations (first at the comparator output and the switch-driver NOR), then 1e9 V,
+   where PSP's junction SRH term takes the square root of a slightly negative number. ngspice
+   then retries from that iterate at each smaller step and sees the same NaN. Backward Euler
+   (``maxord=1``) survives because its error control keeps the steps small at events, at two to
+   five times the points. The cure is outside the project's files (a PSP build with voltage
+   limiting and NaN guards, or a change in ngspice), so the project runs with backward Euler.
+   Side by side at tt, with the same options except the order:
+
+   ==============================  =========================================  ===============================
+   bench                           maxord=1                                   order 2
+   ==============================  =========================================  ===============================
+   ldo_step, 500 uA step           12,980 points, 1.1044 V to 1.2706 V        6,818 points, 1.1039 to 1.2715 V
+   ldo_step, 12 uA step            11,953 points, 1.1832 V to 1.2182 V        6,628 points, 1.1832 to 1.2187 V
+   ldo_step, 200 uA ramp           10,792 points, 1.1860 V to 1.2079 V        6,512 points, 1.1859 to 1.2094 V
+   limiter                         not finished in the session                11,615 points, 3.4626 to 3.5100 V, floor -0.156 V
+   trim                            about 25k points, finishes                 stops at 1.44 ms
+   ==============================  =========================================  ===============================
+
+Trim bench crashed ngspice at ss_cold
+   Starting the clock at the turn-on with alter and resume ended ngspice with heap corruption
+   ("corrupted size vs. prev_size") in 9 of the first 13 ss_cold seeds. The clock now starts at a
+   fixed 0.4 ms, just before the earliest turn-on, and no alter is needed.
 
 SW_ON ran ahead of the soft-start reset
    With the switch closing over 1 us, SW_ON rose before the LDO had emptied its soft-start

@@ -110,14 +110,15 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
 ## Simulation notes
 
 - Every run uses `method=gear maxord=1 reltol=1e-4 rshunt=1e12 trtol=1`. With second-order
-  integration, runs still stop with "timestep too small" at switching events whose cause was not
-  found (see doc/failures.rst). Backward Euler costs two to five times the time points, so the
+  integration, runs stop with "timestep too small" at switching events, where Newton diverges
+  in the PSP model (see doc/failures.rst). Backward Euler costs two to five times the time points, so the
   system and burst runs exceed the plan's 60k point budget.
 - CLK starts only when SW_ON rises, and every bench prints its accepted time points. The unloaded
   system run ends at the 3.3 V crossing, and the loaded one 20 ms after READY.
-- The trim bench powers up from 0 V with uic, settles at 3.05 V, rises at 0.2 V/ms to the
-  turn-on, holds while the controller calibrates and falls at 1 V/ms from READY through the
-  trimmed turn-off. Its clock runs from the turn-on to READY only.
+- The trim bench powers up from 0 V with uic, settles at 3.05 V, rises at 0.2 V/ms to 3.25 V
+  through the turn-on, holds while the controller calibrates and falls at 1 V/ms through the
+  trimmed turn-off. Its clock starts at 0.4 ms, just before the earliest turn-on, because starting
+  it at the turn-on with alter and resume crashed ngspice in most ss_cold runs.
 - The limiter bench powers up with uic and precharges the storage capacitor to 3.45 V through a
   bench switch that opens at 100 us, since its operating point does not converge. The held level
   is judged over the last two of its five generator cycles.
