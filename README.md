@@ -60,13 +60,12 @@ miss or are not measured stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1863 V) | | | burst, before the booster clamps |
-| function, VOUT error after READY | at most 3% | 0.21% | 0.22% | 0.20% | system (20 uA), before the booster clamps |
-| calibration_time | at most 1 ms | 0.742 ms | 0.769 ms | 0.705 ms | system (20 uA), before the booster clamps |
-| vout_peak_system (project) | at most 1.32 V | 1.2025 V | 1.2026 V | 1.2024 V | system (20 uA), before the booster clamps |
-| charge_40_cycles | at most 40 | 11 | 15 | 7 | system (20 uA), before the booster clamps |
-| charge_40_cycles | at most 40 | | 10 | 6 | system (no load) |
-| node_floor_charging | at least -0.3 V | | -0.252 V | -0.151 V | system (no load) |
+| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1864 V) | | | burst, clean clone of 115214c |
+| function, VOUT error after READY | at most 3% | 0.21% (first cut of the booster) | 0.22% | 0.21% | system (20 uA) |
+| calibration_time | at most 1 ms | 0.742 ms (first cut of the booster) | 0.766 ms | 0.711 ms | system (20 uA) |
+| vout_peak_system (project) | at most 1.32 V | 1.2025 V (first cut of the booster) | 1.2026 V | 1.2025 V | system (20 uA) |
+| charge_40_cycles | at most 40 | 7 | 10 | 6 | system (no load) |
+| node_floor_charging | at least -0.3 V | -0.163 V | -0.252 V | -0.151 V | system (no load) |
 | turn_on_untrimmed, seeds | 3.0 to 3.3 V | 3.145 to 3.161 V | 3.146 to 3.162 V | 3.144 to 3.161 V | trim, seeds 1 to 4 only |
 | turn_off_trimmed, seeds | 2.75 to 2.85 V | 2.794 to 2.802 V | 2.792 to 2.801 V | 2.794 to 2.803 V | trim, seeds 1 to 4 only |
 | vout_peak_trim (project) | at most 1.32 V | 1.2011 V | 1.2011 V | 1.2009 V | trim, nominal |
@@ -82,8 +81,10 @@ miss or are not measured stand in signoff/pending.
 | ldo_ramp, 200 uA over 100 us (project) | 1.176 to 1.224 V | 1.1860 to 1.2079 V | 1.1853 to 1.2062 V | 1.1859 to 1.2089 V | ldo_step |
 | ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1044 / 1.2706 V | 1.0874 / 1.2808 V | 1.1164 / 1.2700 V | ldo_step |
 
-The system, burst and trim figures marked "before the booster clamps" were taken with the LDO of
-this commit and the booster before its Schottky clamps, cascodes and wider bottom switches. A tt
+The burst and system figures come from the clean-clone CI run of commit 115214c (8 cores, empty
+HOME), which was stopped before its end, except the three tt figures marked "first cut of the
+booster", which come from a signoff sim run with the LDO of this commit and the booster before its
+Schottky clamps, cascodes and wider bottom switches. A tt
 system run with a 20 uA load took 107,060 accepted time points (the plan's budget is 60k) and
 1,112 s of CPU time on one thread. An unloaded system run, which ends at 3.3 V, took 73,032
 points and 798 s at tt with the first-cut blocks. A trim run takes about 25k points (budget 10k),
