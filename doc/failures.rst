@@ -182,3 +182,56 @@ LDO sag and surge paths oscillated against each other
    With higher output gain in the two transient paths, each one's correction tripped the other,
    and VOUT moved by 15 mV peak to peak at rest (tt). The paths now deliver at most about 2 uA
    pulling down and 2.9 uA pulling up, which holds the 12 uA step inside 2% without the cycle.
+
+Loaded system run did not finish at tt
+   With the booster of this commit (Schottky clamps, cascodes, wide bottom switches), the system
+   run with a 20 uA load had not finished after 50 minutes at tt (49 CPU-minutes, ``signoff sim``
+   in this session, 8 runs sharing the machine), so its bench time-out ended it and the rows
+   function, calibration_time and vout_peak_system gave no value. The first-cut booster had taken
+   about 19 minutes. The system and burst benches now allow 150 minutes, and the system bench
+   stops CLK at READY, since the controller changes no output after READY and CLK drives nothing
+   on chip but the controller's bridge.
+
+XSPICE devices held every step down
+   ngspice prints "Reducing trtol to 1 for xspice 'A' devices": once a circuit holds an XSPICE
+   device (here the controller's bridges), trtol is cut to 1 for the whole circuit, so the
+   header's ``trtol=7`` had no effect on any bench with the controller, and ``itl4=100`` changed
+   no point either. The control variable ``xtrtol`` overrides the cut. On the tt trim run
+   (same deck, 2.6 ms):
+
+   ======================================================  ===========  ========  ==================
+   options                                                 points       CPU       v_on / v_off
+   ======================================================  ===========  ========  ==================
+   trtol cut to 1 (as before)                              24,902       350 s     3.15236 / 2.79478
+   xtrtol 7                                                stops at 0.766 ms (NaN at the HOLD edge)
+   xtrtol 7, bridge edges 20 ns, longest step 1 us         11,905       204 s     3.15235 / 2.79484
+   xtrtol 7, bridge edges 20 ns, longest step 5 us         10,402       193 s     3.15233 / 2.79483
+   xtrtol 3, bridge edges 2 ns                             stops at 0.858 ms
+   ======================================================  ===========  ========  ==================
+
+   Over the tt mismatch seeds at xtrtol 7 (20 ns edges, 5 us steps), 5 of the first 18 stopped
+   with a NaN at the trimmed turn-off, near 2.507 ms, so the trim bench stays at trtol 1 and only
+   the 20 ns bridge edges were kept (the controller's small output cells, sharpened by the rail
+   buffers). The benches that hold the booster stay at trtol 1 too: at xtrtol 7 the tt system
+   and burst runs stopped at 8.08 ms ("trouble with dmain_mod-instance
+   d.xdut.xboost.xdclampp.dmain", the pin's Schottky clamp), and with junction areas added to the
+   leaf cells the system run stopped at the same clamp at 62 ms. The unloaded tt system run
+   finished at xtrtol 7 (26,229 points, 10.7 CPU-minutes). Which step diverges changes with any
+   change of the circuit, so a setting that finishes one run is no proof for another.
+
+Two-pass trim ramp cost more than one pass
+   A ramp with a first pass under RST_N low (untrimmed turn-on and turn-off) before the
+   calibrated pass took 15,604 points and 312 s at tt (xtrtol 7, longest step 1 us) against
+   10,402 points and 193 s for one pass, since the second turn-on repeats the switch closing and
+   the LDO start (about 2.7k points) and the extra turn-off costs about 1.5k. With xtrtol 3 it
+   stopped at 1.56 ms, and with junction areas in the leaf cells at the trimmed turn-off. By the same
+   ratio, two passes at trtol 1 would take about 37k points a run (an estimate, not run). The bench keeps one pass, and the
+   untrimmed turn-off is not measured yet (signoff/pending).
+
+LDO start taken in bang-bang steps
+   In the trim and system runs VOUT rises through the soft start in steps: the first stage's
+   tail (10 nA plus about 0.2% of the pass current) cannot carry the Miller capacitor's current
+   (4 pF at up to 40 V/ms) with the 20 uA load, so VOUT lags the reference and the sag path
+   fires about 25 times (a 2 uA pull-down each), with the surge path answering. VOUT reaches the
+   band in time, but the start costs about 1.3k time points in every turn-on. Not mended yet.
+

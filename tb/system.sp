@@ -42,6 +42,9 @@ else
   stop when v(ready) > 0.6
   resume
   let t_ready = time[length(time) - 1]
+  * CLK stops at READY. The controller changes no output after READY, and CLK reaches nothing
+  * on chip but the controller's bridge, so the edges would only cost time points.
+  alter @vclk[pulse] = [ 0 $&vref 10 20n 20n $&half $&clock_period ]
   let t_end = t_ready + 20m
   delete all
   stop when time > $&t_end
