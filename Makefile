@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all netlist ctrl main test clean
+.PHONY: all netlist ctrl main test crossings layout clean
 
 all: netlist ctrl
 
@@ -15,6 +15,12 @@ main: all
 
 test: all
 	$(TCLSH) scripts/test.tcl
+
+crossings: all
+	$(TCLSH) scripts/crossings.tcl
+
+layout:
+	$(TCLSH) scripts/layout.tcl
 
 clean:
 	rm -rf build

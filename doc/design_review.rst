@@ -50,8 +50,9 @@ from the review of the first transistor-level landing.
      - serious
      - The loadswitch block drops HOLD and CAL about 1.5 ms after HOLD rose, and delays the fall of
        HOLD by about 60 us after CAL.
-     - Pending: system runs with the clock stopped at the third trial bit and with a 1 us RST_N
-       pulse, at ss_cold and ff_hot.
+     - Pending. The bench ``hold_release`` (clock stopped at the third trial bit, or a 1 us RST_N
+       pulse there, with the storage node ramped as in the trim bench) is built, but its ss_cold
+       and ff_hot runs have not finished yet.
    * - 6
      - A free-running 32.768 kHz clock over a 0.45 s system run costs about 450k time points and
        breaks the 30-minute CI.
@@ -85,7 +86,6 @@ from the review of the first transistor-level landing.
      - The charge switches of a branch share one gate, driven low only while a comparator sees
        the pin above the first capacitor top, so they block reverse current too.
      - Project row ``slow_start`` (at least 3.3 V from empty at 1.2 V and 5 Hz, every corner).
-       Met at tt (4.39 V) and ff_hot (3.93 V); the ss_cold run stops early, so it is pending.
    * - 11
      - The burst bench enabled its load through 100 kOhm into 1 nF on READY, so READY's rail buffer
        sourced 12 uA from VOUT as it rose and VOUT fell 34 mV in 3.3 us.
@@ -114,8 +114,9 @@ from the review of the first transistor-level landing.
    * - 15
      - CI took 456 CPU-minutes, about 3.8 h on a 2-core machine.
      - serious
-     - The unloaded system run ends at 3.3 V, and the trim bench takes its thresholds in one short
-       ramp near them. .ci/run prints its wall and CPU time.
+     - The unloaded system run ends at 3.3 V, and the system bench stops CLK at READY.
+       .ci/run prints its wall and CPU time. A two-pass trim ramp with the untrimmed turn-off
+       cost more points than one pass, so the untrimmed turn-off is pending (doc/failures.rst).
      - The README records both for the CI run of the commit.
    * - 16
      - The node floor missed at ss_cold and ff_hot while charging and at tt while limiting, since

@@ -39,6 +39,11 @@ Transient runs stopped with NaN at switching events
    (``maxord=1``) survives because its error control keeps the steps small at events, at two to
    five times the points. The cure is outside the project's files (a PSP build with voltage
    limiting and NaN guards, or a change in ngspice), so the project runs with backward Euler.
+   Why a smaller step never recovers, as read in ngspice's sources (its transient step loop and
+   its OSDI load routine; nothing there was changed or rebuilt): after a failed Newton solve the
+   loop cuts the step by eight and solves again, and the built-in devices then predict their
+   voltages from the stored states, but a compiled Verilog-A device reads the node voltages of
+   the previous iterate, which after a divergence still hold the diverged values.
    Side by side at tt, with the same options except the order:
 
    ==============================  =========================================  ===============================
@@ -210,9 +215,8 @@ XSPICE devices held every step down
    ======================================================  ===========  ========  ==================
 
    Over the tt mismatch seeds at xtrtol 7 (20 ns edges, 5 us steps), 5 of the first 18 stopped
-   with a NaN at the trimmed turn-off, near 2.507 ms, so the trim bench stays at trtol 1 and only
-   the 20 ns bridge edges were kept (the controller's small output cells, sharpened by the rail
-   buffers). The benches that hold the booster stay at trtol 1 too: at xtrtol 7 the tt system
+   with a NaN at the trimmed turn-off, near 2.507 ms, so the trim bench stays at trtol 1. The
+   benches that hold the booster stay at trtol 1 too: at xtrtol 7 the tt system
    and burst runs stopped at 8.08 ms ("trouble with dmain_mod-instance
    d.xdut.xboost.xdclampp.dmain", the pin's Schottky clamp), and with junction areas added to the
    leaf cells the system run stopped at the same clamp at 62 ms. The unloaded tt system run
@@ -234,4 +238,30 @@ LDO start taken in bang-bang steps
    (4 pF at up to 40 V/ms) with the 20 uA load, so VOUT lags the reference and the sag path
    fires about 25 times (a 2 uA pull-down each), with the surge path answering. VOUT reaches the
    band in time, but the start costs about 1.3k time points in every turn-on. Not mended yet.
+
+Slow bridge edges stopped the trim runs at trtol 1
+   With the controller's bridge edges at 20 ns, the clean-clone CI run of 4e38760 (trtol 1) saw
+   14 of the 30 trim runs that ended stop with "timestep too small": 5 of 20 at tt and 9 of 10
+   at ss_cold. Every stop fell on a controller output edge, at clock edges 12, 13, 15 and 17
+   after the clock start (0.766, 0.797, 0.858 and 0.919 ms). With 2 ns edges and no other
+   change, tt seed 6 ran through (28,601 points). The likely cause is that the breakpoints at
+   the start and end of a 2 ns ramp hold the step near 0.2 ns while the rail buffer switches,
+   where a 20 ns ramp lets the step grow to nanoseconds inside the ramp, so Newton crosses the
+   buffer's switching point in one step. The bridges are back at 2 ns, and that CI run was
+   stopped after 80 minutes.
+
+Leaf cells from xschem had no junction areas
+   The kit's MOS symbols write no as, ad, ps or pd, so every transistor in the 13 xschem leaf
+   cells was simulated with no drain or source junction (no junction capacitance and no junction
+   leakage), unlike the hand-written blocks. A netlister step that adds the areas of a drawn
+   device (0.34 um strips, shared inner strips) was tried. With it, tt trim seeds 6 and 9 ran
+   through at trtol 1 with 20 ns edges, after both had stopped in CI, but seed 6 also ran through
+   with 2 ns edges and no areas, so these runs do not show that the areas help convergence. The
+   areas are not in the blocks yet, because they move every block's figures and need a whole CI
+   run (signoff/pending).
+
+Charging run stopped at ss_cold after the turn-on
+   In the same CI run both ss_cold system runs stopped at 86.39 ms with "timestep too small"
+   (trouble with node emf), 0.19 ms after SW_ON rose at 86.20 ms, while the LDO started and the
+   controller left reset. This was with the 20 ns bridge edges, so it may not recur with 2 ns.
 

@@ -457,6 +457,29 @@ proc post::trim {folder} {
         vout_peak_v [measure::maximum $time $vout [lindex $time 0] [lindex $time end]]]
 }
 
+proc post::hold_release {folder} {
+    set data [load $folder hold_release]
+    set time [measure::column $data time]
+    set vstore [measure::column $data v(vstore)]
+    set switch_on [measure::column $data v(sw_on)]
+    set hold [measure::column $data v(xsw.hold_h)]
+    set cal [measure::column $data v(cal_h)]
+    set tried [measure::column $data v(tried)]
+
+    # The bench's latch passes 0.2 V as the clock stops or RST_N pulses (TRIM_2 first rising).
+    # HOLD and CAL are the load switch's gated copies on VSTORE, and the switch opens as SW_ON
+    # falls.
+    set t_tried [measure::crossing $time $tried 0.2 rise 1]
+    set t_hold [measure::crossing $time $hold 1.5 rise 1]
+    set t_hold_off [first_after [measure::crossings $time $hold 1.5 fall] $t_tried "HOLD fall after the third trial bit"]
+    set t_cal_off [first_after [measure::crossings $time $cal 1.5 fall] $t_tried "CAL fall after the third trial bit"]
+    set t_open [first_after [measure::crossings $time $switch_on 1.5 fall] $t_tried "switch opening after the third trial bit"]
+    return [list \
+        hold_ms [expr {($t_hold_off - $t_hold) * 1e3}] \
+        cal_lead_us [expr {($t_hold_off - $t_cal_off) * 1e6}] \
+        v_open_v [measure::value_at $time $vstore $t_open]]
+}
+
 proc post::first_after {times after what} {
     foreach moment $times {
         if {$moment > $after} {
@@ -470,7 +493,7 @@ proc post::first_after {times after what} {
 
 proc post::figures {bench folder} {
     if {$bench ni {ldo_dc ldo_ac ldo_step ldo_start limiter_ac standby active trim system burst limiter
-            booster_charge booster_slow booster_stress}} {
+            booster_charge booster_slow booster_stress hold_release}} {
         error "no figures for bench $bench"
     }
     return [$bench $folder]

@@ -17,9 +17,7 @@ Acontrol [clk_d rstn_d comp_d] [hold_d cal_d sign_d trim0_d trim1_d trim2_d trim
 
 Awrite [hold_d cal_d sign_d trim0_d trim1_d trim2_d trim3_d trim4_d ready_d]
 + [hold_a cal_a sign_a trim0_a trim1_a trim2_a trim3_a trim4_a ready_a] writer
-.model writer dac_bridge out_low=0 out_high=1.2 t_rise=20n t_fall=20n
-* The bridge edges stand for the controller's small output cells. With 2 ns edges Newton
-* diverged at the HOLD edge once the time step was no longer held down (doc/failures.rst).
+.model writer dac_bridge out_low=0 out_high=1.2 t_rise=2n t_fall=2n
 
 XB0 hold_a HOLD VOUT VSS railbuf
 XB1 cal_a CAL VOUT VSS railbuf

@@ -122,6 +122,55 @@ test trim-pass-6 {no READY fails} -body {
     post::figures trim [trim_case unready $one_pass {0 0 2.6e-3 0}]
 } -returnCodes error -match glob -result {no rise crossing 1 of 0.6*}
 
+# post::hold_release on the review case 5 bench: the storage node held at 3.21 V, HOLD rising at
+# 0.5 ms, the bench latch passing 0.2 V at 0.8 ms, and the fall at 1 V/ms from 2.4 ms that
+# reaches 2.79 V at 2.82 ms.
+proc hold_case {name hold_points cal_points switch_points} {
+    set path [file join $::scratch $name]
+    file delete -force $path
+    file mkdir $path
+    set time [grid 0 2.96e-3 1e-6]
+    set vstore [corners $time {0 0 20e-6 3.11 60e-6 3.11 560e-6 3.21 2.4e-3 3.21 2.96e-3 2.65}]
+    set switch_on [corners $time $switch_points]
+    set hold [corners $time $hold_points]
+    set cal [corners $time $cal_points]
+    set tried [corners $time {0 0 0.8e-3 0 0.801e-3 0.5 0.803e-3 1.2 2.96e-3 1.2}]
+    set flat [corners $time {0 1.2 2.96e-3 1.2}]
+    write_wrdata [file join $path hold_release.txt] \
+        {time v(vstore) v(comp) v(sw_on) v(xsw.hold_h) v(cal_h) v(tried) v(rst_n) v(ready)} \
+        [list $time $vstore $switch_on $switch_on $hold $cal $tried $flat $flat]
+    return $path
+}
+
+set switch_closed_to_2_82 {0 0 0.3e-3 0 0.301e-3 3.2 2.82e-3 3.2 2.821e-3 0 2.96e-3 0}
+
+test hold-release-1 {clock stopped: HOLD and CAL drop together at the timeout, the switch opens at the turn-off} -body {
+    set figures [post::figures hold_release [hold_case stopped \
+        {0 0 0.5e-3 0 0.501e-3 3.2 2.0e-3 3.2 2.001e-3 0 2.96e-3 0} \
+        {0 0 0.55e-3 0 0.551e-3 3.2 2.0e-3 3.2 2.001e-3 0 2.96e-3 0} $switch_closed_to_2_82]]
+    list [near [dict get $figures hold_ms] 1.5 2e-3] [near [dict get $figures cal_lead_us] 0 1] \
+        [near [dict get $figures v_open_v] 2.79 2e-3]
+} -result {ok ok ok}
+
+test hold-release-2 {reset pulse: CAL drops first and HOLD 60 us later} -body {
+    set figures [post::figures hold_release [hold_case pulsed \
+        {0 0 0.5e-3 0 0.501e-3 3.2 0.861e-3 3.2 0.862e-3 0 2.96e-3 0} \
+        {0 0 0.55e-3 0 0.551e-3 3.2 0.801e-3 3.2 0.802e-3 0 2.96e-3 0} $switch_closed_to_2_82]]
+    list [near [dict get $figures hold_ms] 0.361 2e-3] [near [dict get $figures cal_lead_us] 60 1]
+} -result {ok ok}
+
+test hold-release-3 {a switch that never opens fails} -body {
+    post::figures hold_release [hold_case held \
+        {0 0 0.5e-3 0 0.501e-3 3.2 2.96e-3 3.2} {0 0 0.55e-3 0 0.551e-3 3.2 2.0e-3 3.2 2.001e-3 0 2.96e-3 0} \
+        {0 0 0.3e-3 0 0.301e-3 3.2 2.96e-3 3.2}]
+} -returnCodes error -result {no HOLD fall after the third trial bit}
+
+test hold-release-4 {a HOLD that drops only before the third trial bit is not taken as its release} -body {
+    post::figures hold_release [hold_case early \
+        {0 0 0.5e-3 0 0.501e-3 3.2 0.7e-3 3.2 0.701e-3 0 2.96e-3 0} \
+        {0 0 0.55e-3 0 0.551e-3 3.2 0.7e-3 3.2 0.701e-3 0 2.96e-3 0} $switch_closed_to_2_82]
+} -returnCodes error -result {no HOLD fall after the third trial bit}
+
 file delete -force $scratch
 set failed [expr {$tcltest::numTests(Failed) > 0 || $tcltest::numTests(Total) == 0}]
 cleanupTests

@@ -36,6 +36,14 @@ the controller co-simulated in Icarus through ngspice's d_cosim.
 The top level (spice/boult.spice) instantiates the blocks, the co-simulated controller and
 its rail buffers on VOUT, and estimated wire loads between blocks.
 
+The storage monitor has a first-cut layout (layout/monitor.tcl, 149 x 303 um, below). It
+passes the kit's DRC deck with no error, and it matches the schematic in LVS once the
+schematic's four estimated wire loads are taken out, which happens when the layout joins the
+sign-off (see signoff/pending). The 63 divider units, the 55 trim DAC units and the
+comparator's pair and mirror are each placed in common centroid.
+
+![Storage monitor layout](doc/fig/monitor_layout.png)
+
 ## Running
 
 The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice 45 with the Icarus d_cosim plug-in, Icarus
@@ -49,6 +57,8 @@ From a fresh clone:
 |---|---|
 | `make main` | builds the leaf netlists and the controller, then runs the whole macro at tt from empty storage through calibration and regulation, and prints its figures |
 | `make test` | builds everything, runs the measurement tests and `signoff run` on every configuration in signoff/, and prints the pending list (this is what `.ci/run` calls) |
+| `make layout` | draws the storage monitor with Magic (layout/monitor.tcl) into build/layout/monitor.gds and redraws doc/fig/monitor_layout.png |
+| `make crossings` | runs each block's shortest bench at the specification's range crossings, outside CI, and writes doc/crossings.rst |
 
 ## Results
 
@@ -110,11 +120,15 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
 
 ## Simulation notes
 
-- Every run uses `method=gear maxord=1 reltol=1e-4 rshunt=1e12 trtol=1`. With second-order
-  integration, runs stop with "timestep too small" at switching events, where Newton diverges
-  in the PSP model (see doc/failures.rst). Backward Euler costs two to five times the time points, so the
-  system and burst runs exceed the plan's 60k point budget.
-- CLK starts only when SW_ON rises, and every bench prints its accepted time points. The unloaded
+- Every run uses `method=gear maxord=1 reltol=1e-4 rshunt=1e12 trtol=1`. Once a circuit holds
+  XSPICE devices (the controller's bridges) ngspice cuts trtol to 1 in any case. With
+  second-order integration, or at trtol 7 (ngspice's `xtrtol`), runs stop with a NaN at
+  switching events: the kit's PSP model has no voltage limiting, and a compiled Verilog-A
+  device retries from the diverged iterate (see doc/failures.rst). Backward Euler at trtol 1
+  costs two to five times the points, so the system, burst and trim runs exceed the plan's
+  point budgets.
+- CLK starts only when SW_ON rises, the system bench stops it at READY (the controller changes
+  no output after READY), and every bench prints its accepted time points. The unloaded
   system run ends at the 3.3 V crossing, and the loaded one 20 ms after READY.
 - The trim bench powers up from 0 V with uic, settles at 3.05 V, rises at 0.2 V/ms to 3.25 V
   through the turn-on, holds while the controller calibrates and falls at 1 V/ms through the
