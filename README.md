@@ -144,4 +144,7 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
 
 - doc/design_review.rst: the review of the plan, its fixes and the runs that cover them.
 - doc/failures.rst: design failures met so far, with cause and fix.
+- doc/crossings.rst: each block's shortest bench at the range crossings (slow and hot, fast and
+  hot at 2.7 V, each process corner with its passives at the opposite extreme), written by
+  `make crossings`. Every row judged there is met.
 - signoff/pending: every row and part that is not met or not built yet, with its reason.
