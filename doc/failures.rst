@@ -248,7 +248,9 @@ Slow bridge edges stopped the trim runs at trtol 1
    the start and end of a 2 ns ramp hold the step near 0.2 ns while the rail buffer switches,
    where a 20 ns ramp lets the step grow to nanoseconds inside the ramp, so Newton crosses the
    buffer's switching point in one step. The bridges are back at 2 ns, and that CI run was
-   stopped after 80 minutes.
+   stopped after 80 minutes. In the clean-clone CI run of ee56e9d (2 ns edges) every tt seed ran
+   through, seeds 6 and 9 among them, but ss_cold seeds 14 and 19 still stopped at 0.858 and
+   0.888 ms, on the same kind of edge, so the stops are rarer with 2 ns edges and not gone.
 
 Leaf cells from xschem had no junction areas
    The kit's MOS symbols write no as, ad, ps or pd, so every transistor in the 13 xschem leaf
@@ -263,5 +265,6 @@ Leaf cells from xschem had no junction areas
 Charging run stopped at ss_cold after the turn-on
    In the same CI run both ss_cold system runs stopped at 86.39 ms with "timestep too small"
    (trouble with node emf), 0.19 ms after SW_ON rose at 86.20 ms, while the LDO started and the
-   controller left reset. This was with the 20 ns bridge edges, so it may not recur with 2 ns.
+   controller left reset. This was with the 20 ns bridge edges. With 2 ns edges both ss_cold
+   runs finished in the CI run of ee56e9d (98,180 and 113,905 points).
 

@@ -62,23 +62,24 @@ From a fresh clone:
 
 ## Results
 
-The figures below come from `signoff sim signoff/boult.toml BENCH` runs on the schematic with
-estimated wire loads, made while the blocks of this commit were finished (the same decks and
-options as `signoff run`). Each names its bench and corner. None is from the model or an extracted
-layout yet, and none is yet from one whole CI run of this commit (see signoff/pending). Rows that
-miss or are not measured stand in signoff/pending.
+The system, burst and trim figures come from the clean-clone CI run of commit ee56e9d (8 cores,
+empty HOME, `.ci/run`), read from its run folders while it was still running, since it did not
+finish within the session. The other figures come from `signoff sim signoff/boult.toml BENCH`
+runs made while the blocks were finished (before commit efec293), with the same decks and
+options; those blocks have not changed since. Every figure is on the schematic with estimated
+wire loads. Rows that miss or are not measured stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1864 V) | | | burst, clean clone of 115214c |
-| function, VOUT error after READY | at most 3% | 0.21% (first cut of the booster) | 0.22% | 0.21% | system (20 uA) |
-| calibration_time | at most 1 ms | 0.742 ms (first cut of the booster) | 0.766 ms | 0.711 ms | system (20 uA) |
-| vout_peak_system (project) | at most 1.32 V | 1.2025 V (first cut of the booster) | 1.2026 V | 1.2025 V | system (20 uA) |
+| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1864 V) | | | burst |
+| function, VOUT error after READY | at most 3% | not read (run unfinished) | 0.219% | 0.209% | system (20 uA) |
+| calibration_time | at most 1 ms | not read (run unfinished) | 0.766 ms | 0.711 ms | system (20 uA) |
+| vout_peak_system (project) | at most 1.32 V | not read (run unfinished) | 1.2026 V | 1.2025 V | system (20 uA) |
 | charge_40_cycles | at most 40 | 7 | 10 | 6 | system (no load) |
 | node_floor_charging | at least -0.3 V | -0.163 V | -0.252 V | -0.151 V | system (no load) |
-| turn_on_untrimmed, seeds | 3.0 to 3.3 V | 3.145 to 3.161 V | 3.146 to 3.162 V | 3.144 to 3.161 V | trim, seeds 1 to 4 only |
-| turn_off_trimmed, seeds | 2.75 to 2.85 V | 2.794 to 2.802 V | 2.792 to 2.801 V | 2.794 to 2.803 V | trim, seeds 1 to 4 only |
-| vout_peak_trim (project) | at most 1.32 V | 1.2011 V | 1.2011 V | 1.2009 V | trim, nominal |
+| turn_on_untrimmed, seeds | 3.0 to 3.3 V | 3.134 to 3.164 V (20 of 20 seeds read) | 3.135 to 3.165 V (18 of 20 seeds read, 2 stopped) | 3.161 to 3.161 V (1 of 20 seeds read) | trim |
+| turn_off_trimmed, seeds | 2.75 to 2.85 V | 2.786 to 2.803 V (20 of 20 seeds read) | 2.784 to 2.801 V (18 of 20 seeds read, 2 stopped) | 2.803 to 2.803 V (1 of 20 seeds read) | trim |
+| vout_peak_trim (project) | at most 1.32 V | 1.2011 V | 1.2011 V | 1.2009 V | trim, nominal (signoff sim) |
 | limiter_high | at most 3.6 V | 3.510 V | 3.512 V | 3.510 V | limiter |
 | limiter_low | at least 3.4 V | 3.463 V | 3.465 V | 3.460 V | limiter |
 | node_floor_limiting | at least -0.3 V | -0.156 V | -0.185 V | -0.179 V | limiter |
@@ -91,14 +92,10 @@ miss or are not measured stand in signoff/pending.
 | ldo_ramp, 200 uA over 100 us (project) | 1.176 to 1.224 V | 1.1860 to 1.2079 V | 1.1853 to 1.2062 V | 1.1859 to 1.2089 V | ldo_step |
 | ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1044 / 1.2706 V | 1.0874 / 1.2808 V | 1.1164 / 1.2700 V | ldo_step |
 
-The burst and system figures come from the clean-clone CI run of commit 115214c (8 cores, empty
-HOME), which was stopped before its end, except the three tt figures marked "first cut of the
-booster", which come from a signoff sim run with the LDO of this commit and the booster before its
-Schottky clamps, cascodes and wider bottom switches. A tt
-system run with a 20 uA load took 107,060 accepted time points (the plan's budget is 60k) and
-1,112 s of CPU time on one thread. An unloaded system run, which ends at 3.3 V, took 73,032
-points and 798 s at tt with the first-cut blocks. A trim run takes about 25k points (budget 10k),
-and the burst run 104,820 points and 1,145 s.
+In the same CI run the unloaded tt system run, which ends at 3.3 V, took 73,813 accepted time
+points, the loaded ss_cold run 113,905 and the burst run 103,613 (the plan's budget is 60k). A
+tt trim run takes about 25k points (budget 10k) and, in a signoff sim run of this session,
+350 s of CPU time on one thread. The loaded tt system run had not finished after 87 minutes when this was written.
 
 ## Controller sequence
 
