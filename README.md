@@ -77,8 +77,8 @@ wire loads. Rows that miss or are not measured stand in signoff/pending.
 | vout_peak_system (project) | at most 1.32 V | not read (run unfinished) | 1.2026 V | 1.2025 V | system (20 uA) |
 | charge_40_cycles | at most 40 | 7 | 10 | 6 | system (no load) |
 | node_floor_charging | at least -0.3 V | -0.163 V | -0.252 V | -0.151 V | system (no load) |
-| turn_on_untrimmed, seeds | 3.0 to 3.3 V | 3.134 to 3.164 V (20 of 20 seeds read) | 3.135 to 3.165 V (18 of 20 seeds read, 2 stopped) | 3.161 to 3.161 V (1 of 20 seeds read) | trim |
-| turn_off_trimmed, seeds | 2.75 to 2.85 V | 2.786 to 2.803 V (20 of 20 seeds read) | 2.784 to 2.801 V (18 of 20 seeds read, 2 stopped) | 2.803 to 2.803 V (1 of 20 seeds read) | trim |
+| turn_on_untrimmed, seeds | 3.0 to 3.3 V | 3.134 to 3.164 V (20 of 20 seeds read) | 3.135 to 3.165 V (18 of 20 seeds read, 2 stopped) | 3.134 to 3.162 V (17 of 20 seeds read) | trim |
+| turn_off_trimmed, seeds | 2.75 to 2.85 V | 2.786 to 2.803 V (20 of 20 seeds read) | 2.784 to 2.801 V (18 of 20 seeds read, 2 stopped) | 2.786 to 2.805 V (17 of 20 seeds read) | trim |
 | vout_peak_trim (project) | at most 1.32 V | 1.2011 V | 1.2011 V | 1.2009 V | trim, nominal (signoff sim) |
 | limiter_high | at most 3.6 V | 3.510 V | 3.512 V | 3.510 V | limiter |
 | limiter_low | at least 3.4 V | 3.463 V | 3.465 V | 3.460 V | limiter |
