@@ -189,11 +189,11 @@ LDO sag and surge paths oscillated against each other
    pulling down and 2.9 uA pulling up, which holds the 12 uA step inside 2% without the cycle.
 
 Loaded system run did not finish at tt
-   With the booster of this commit (Schottky clamps, cascodes, wide bottom switches), the system
-   run with a 20 uA load had not finished after 50 minutes at tt (49 CPU-minutes, ``signoff sim``
-   in this session, 8 runs sharing the machine), so its bench time-out ended it and the rows
-   function, calibration_time and vout_peak_system gave no value. The first-cut booster had taken
-   about 19 minutes. The system and burst benches now allow 150 minutes, and the system bench
+   With the booster of commit efec293 (Schottky clamps, cascodes, wide bottom switches), a
+   ``signoff sim`` run of the tt system bench with a 20 uA load, made on efec293 with eight runs
+   sharing the machine, had not finished after 50 minutes (49 CPU-minutes), so its bench time-out
+   ended it and the rows function, calibration_time and vout_peak_system gave no value. An
+   earlier signoff sim run with the first-cut booster had taken 1,112 CPU-seconds. The system and burst benches now allow 150 minutes, and the system bench
    stops CLK at READY, since the controller changes no output after READY and CLK drives nothing
    on chip but the controller's bridge.
 
@@ -201,8 +201,9 @@ XSPICE devices held every step down
    ngspice prints "Reducing trtol to 1 for xspice 'A' devices": once a circuit holds an XSPICE
    device (here the controller's bridges), trtol is cut to 1 for the whole circuit, so the
    header's ``trtol=7`` had no effect on any bench with the controller, and ``itl4=100`` changed
-   no point either. The control variable ``xtrtol`` overrides the cut. On the tt trim run
-   (same deck, 2.6 ms):
+   no point either. The control variable ``xtrtol`` overrides the cut. The table gives ngspice
+   runs of the tt trim deck as ``signoff sim`` wrote it for commit efec293, rerun by hand with
+   the options of each line (one run a line, several sharing the machine):
 
    ======================================================  ===========  ========  ==================
    options                                                 points       CPU       v_on / v_off
@@ -220,20 +221,23 @@ XSPICE devices held every step down
    and burst runs stopped at 8.08 ms ("trouble with dmain_mod-instance
    d.xdut.xboost.xdclampp.dmain", the pin's Schottky clamp), and with junction areas added to the
    leaf cells the system run stopped at the same clamp at 62 ms. The unloaded tt system run
-   finished at xtrtol 7 (26,229 points, 10.7 CPU-minutes). Which step diverges changes with any
+   finished at xtrtol 7 (26,229 points, 10.7 CPU-minutes, signoff sim on efec293 with the
+   xtrtol setting added). Which step diverges changes with any
    change of the circuit, so a setting that finishes one run is no proof for another.
 
 Two-pass trim ramp cost more than one pass
-   A ramp with a first pass under RST_N low (untrimmed turn-on and turn-off) before the
-   calibrated pass took 15,604 points and 312 s at tt (xtrtol 7, longest step 1 us) against
-   10,402 points and 193 s for one pass, since the second turn-on repeats the switch closing and
-   the LDO start (about 2.7k points) and the extra turn-off costs about 1.5k. With xtrtol 3 it
-   stopped at 1.56 ms, and with junction areas in the leaf cells at the trimmed turn-off. By the same
-   ratio, two passes at trtol 1 would take about 37k points a run (an estimate, not run). The bench keeps one pass, and the
-   untrimmed turn-off is not measured yet (signoff/pending).
+   A trial deck with a first pass under RST_N low (untrimmed turn-on and turn-off) before the
+   calibrated pass took 15,604 points and 312 s in a hand run at tt (xtrtol 7, longest step
+   1 us) against 10,402 points and 193 s for one pass, since the second turn-on repeats the
+   switch closing and the LDO start (about 2.7k points) and the extra turn-off costs about 1.5k.
+   With xtrtol 3 it stopped at 1.56 ms, and with junction areas in the leaf cells at the trimmed
+   turn-off. By the same ratio, two passes at trtol 1 would take about 37k points a run (an
+   estimate, not run). The bench keeps one pass, and the untrimmed turn-off is not measured yet
+   (signoff/pending).
 
 LDO start taken in bang-bang steps
-   In the trim and system runs VOUT rises through the soft start in steps: the first stage's
+   In a hand run of the tt trim deck of efec293 that saved every node up to 0.72 ms, VOUT rises
+   through the soft start in steps: the first stage's
    tail (10 nA plus about 0.2% of the pass current) cannot carry the Miller capacitor's current
    (4 pF at up to 40 V/ms) with the 20 uA load, so VOUT lags the reference and the sag path
    fires about 25 times (a 2 uA pull-down each), with the surge path answering. VOUT reaches the
@@ -244,7 +248,7 @@ Slow bridge edges stopped the trim runs at trtol 1
    14 of the 30 trim runs that ended stop with "timestep too small": 5 of 20 at tt and 9 of 10
    at ss_cold. Every stop fell on a controller output edge, at clock edges 12, 13, 15 and 17
    after the clock start (0.766, 0.797, 0.858 and 0.919 ms). With 2 ns edges and no other
-   change, tt seed 6 ran through (28,601 points). The likely cause is that the breakpoints at
+   change, a hand rerun of tt seed 6's deck ran through (28,601 points). The likely cause is that the breakpoints at
    the start and end of a 2 ns ramp hold the step near 0.2 ns while the rail buffer switches,
    where a 20 ns ramp lets the step grow to nanoseconds inside the ramp, so Newton crosses the
    buffer's switching point in one step. The bridges are back at 2 ns, and that CI run was
@@ -256,15 +260,26 @@ Leaf cells from xschem had no junction areas
    The kit's MOS symbols write no as, ad, ps or pd, so every transistor in the 13 xschem leaf
    cells was simulated with no drain or source junction (no junction capacitance and no junction
    leakage), unlike the hand-written blocks. A netlister step that adds the areas of a drawn
-   device (0.34 um strips, shared inner strips) was tried. With it, tt trim seeds 6 and 9 ran
-   through at trtol 1 with 20 ns edges, after both had stopped in CI, but seed 6 also ran through
+   device (0.34 um strips, shared inner strips) was tried. With it, hand reruns of the decks of
+   tt trim seeds 6 and 9 ran through at trtol 1 with 20 ns edges, after both had stopped in CI,
+   but seed 6 also ran through
    with 2 ns edges and no areas, so these runs do not show that the areas help convergence. The
    areas are not in the blocks yet, because they move every block's figures and need a whole CI
    run (signoff/pending).
 
 Charging run stopped at ss_cold after the turn-on
-   In the same CI run both ss_cold system runs stopped at 86.39 ms with "timestep too small"
+   In the clean-clone CI run of 4e38760 both ss_cold system runs stopped at 86.39 ms with "timestep too small"
    (trouble with node emf), 0.19 ms after SW_ON rose at 86.20 ms, while the LDO started and the
    controller left reset. This was with the 20 ns bridge edges. With 2 ns edges both ss_cold
    runs finished in the CI run of ee56e9d (98,180 and 113,905 points).
+
+Loaded tt system run waited for a 3.3 V it never reached
+   The loaded system deck went on after READY and 20 ms of regulation until the storage node
+   passed 3.3 V, to give a charge count that no row takes from the loaded run. At tt the 20 uA
+   load holds the node between 3.07 and 3.28 V, so in the clean-clone CI run of ee56e9d the run
+   went on to its 0.45 s limit (441,027 points, about two and a half hours) and its post failed
+   on the missing crossing, so function, calibration_time and vout_peak_system had no tt value.
+   The loaded run now ends 20 ms after READY and gives only its calibration and regulation
+   figures. Its record from that CI run, read with the new post, gives 0.741 ms, 0.197% and
+   1.2024 V over 0.45 s of regulation.
 

@@ -27,7 +27,7 @@ set runs {
 set results {}
 set failures 0
 foreach {block bench sweep} $runs {
-    set out [file join build crossings $bench[string map {= _ , _ . p} $sweep]]
+    set out [file join build crossings [string trimright "$bench-[string map {= _ , _} $sweep]" -]]
     set command [list signoff sim $config $bench --corner [join $corners ,] --out $out -j $cores]
     if {$sweep ne ""} {
         lappend command --at $sweep
@@ -57,6 +57,9 @@ lappend lines "==============  =======  ===  =======  ==========================
     "ss_cold_bcs     ss       0    2.7 V    bcs" \
     "ff_hot_wcs      ff       70   3.6 V    wcs" \
     "==============  =======  ===  =======  ============================" ""
+lappend lines "Of these benches only ldo_ac is fed from the storage voltage of the corner. The standby" \
+    "row holds its own 3.0 V, and the booster, limiter and monitor benches charge or ramp their" \
+    "own storage node, so for them a crossing sets process, temperature and passives only." ""
 foreach {block bench sweep command text} $results {
     set title "$block: $bench[expr {$sweep ne "" ? " ($sweep)" : ""}]"
     lappend lines $title [string repeat - [string length $title]] ""

@@ -150,7 +150,7 @@ proc post::charging {data} {
 }
 
 # The unloaded run writes system_charge.txt and ends at the 3.3 V crossing, the loaded run
-# system.txt with calibration and regulation too.
+# system.txt with calibration and regulation, which need not reach 3.3 V.
 proc post::system {folder} {
     set loaded [file exists [file join $folder system.txt]]
     set unloaded [file exists [file join $folder system_charge.txt]]
@@ -177,10 +177,10 @@ proc post::system {folder} {
     set settled [measure::last_outside $time $vout 1.176 1.224]
     set done [expr {max($t_ready, $settled)}]
     set error_v [expr {max(1.2 - [measure::minimum $time $vout $t_ready $end], [measure::maximum $time $vout $t_ready $end] - 1.2)}]
-    return [concat [charging $data] [list \
+    return [list \
         t_ready_ms [expr {($done - $t_on) * 1e3}] \
         vout_err_pct [expr {$error_v / 1.2 * 100}] \
-        vout_peak_v [measure::maximum $time $vout $t_on $end]]]
+        vout_peak_v [measure::maximum $time $vout $t_on $end]]
 }
 
 # An on-period counts when READY rose in it and VOUT then stayed within 2% of 1.2 V until the

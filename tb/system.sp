@@ -28,7 +28,9 @@ let half = clock_period / 2 - 20n
 alter @vclk[pulse] = [ 0 $&vref $&t_on 20n 20n $&half $&clock_period ]
 
 * The unloaded run gives only the charging figures, so it ends at the 3.3 V crossing. The
-* loaded run goes on to READY and 20 ms of regulation.
+* loaded run gives only the calibration and regulation figures, so it ends 20 ms after READY,
+* whether or not the storage node has reached 3.3 V by then (at tt the 20 uA load holds it
+* below 3.3 V).
 if iload = 0
   set record = system_charge.txt
   if vecmax(v(vstore)) < 3.3
@@ -49,11 +51,6 @@ else
   delete all
   stop when time > $&t_end
   resume
-  if vecmax(v(vstore)) < 3.3
-    delete all
-    stop when v(vstore) > 3.3
-    resume
-  end
 end
 
 * FIGURES

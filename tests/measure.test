@@ -719,19 +719,30 @@ proc system_case {name end pins} {
     return $path
 }
 
-test system-1 {cycles, calibration time, error and floor} -body {
+test system-1 {the loaded record gives calibration time, error and peak only} -body {
     set figures [post::figures system [system_case system_ok 0.0875 $booster_pins]]
-    list [figure $figures cycles_to_3v3] [near [figure $figures t_ready_ms] 0.808 0.005] \
-        [near [figure $figures vout_err_pct] 2.5 1e-6] [near [figure $figures vout_peak_v] 1.23 1e-9] \
-        [near [figure $figures vmin_v] -0.15 1e-9]
-} -result {8 ok ok ok ok}
+    list [dict keys $figures] [near [figure $figures t_ready_ms] 0.808 0.005] \
+        [near [figure $figures vout_err_pct] 2.5 1e-6] [near [figure $figures vout_peak_v] 1.23 1e-9]
+} -result {{t_ready_ms vout_err_pct vout_peak_v} ok ok ok}
+
+test system-1b {a loaded record whose storage node stays below 3.3 V still gives its figures} -body {
+    set path [system_case system_low 0.0875 $booster_pins]
+    set data [measure::read_wrdata [file join $path system.txt]]
+    set time [measure::column $data time]
+    dict set data v(vstore) [corners $time {0 0 0.0715 3.2 0.1 3.2}]
+    set names [dict keys $data]
+    write_wrdata [file join $path system.txt] $names [lmap name $names {dict get $data $name}]
+    near [figure [post::figures system $path] t_ready_ms] 0.808 0.005
+} -result ok
 
 test system-2 {a run that ends short of 20 ms after READY fails} -body {
     post::figures system [system_case system_short 0.08 $booster_pins]
 } -returnCodes error -match glob -result {the run ends * ms after READY, short of 20 ms}
 
-test system-3 {a missing booster pin fails} -body {
-    post::figures system [system_case system_pins 0.0875 [lrange $booster_pins 1 end]]
+test system-3 {a missing booster pin in the charging record fails} -body {
+    set path [system_case system_pins 0.0875 [lrange $booster_pins 1 end]]
+    file rename [file join $path system.txt] [file join $path system_charge.txt]
+    post::figures system $path
 } -returnCodes error -result {expected the 16 booster pins, found 15}
 
 test system-4 {an inner booster node below every pin sets the floor} -body {

@@ -36,11 +36,12 @@ the controller co-simulated in Icarus through ngspice's d_cosim.
 The top level (spice/boult.spice) instantiates the blocks, the co-simulated controller and
 its rail buffers on VOUT, and estimated wire loads between blocks.
 
-The storage monitor has a first-cut layout (layout/monitor.tcl, 149 x 303 um, below). It
-passes the kit's DRC deck with no error, and it matches the schematic in LVS once the
-schematic's four estimated wire loads are taken out, which happens when the layout joins the
-sign-off (see signoff/pending). The 63 divider units, the 55 trim DAC units and the
-comparator's pair and mirror are each placed in common centroid.
+The storage monitor has a first-cut layout (layout/monitor.tcl, 149 x 303 um, below). The
+script places the 63 divider units, the 55 trim DAC units and the comparator's pair and mirror
+in common-centroid arrays. A `signoff run --only drc,lvs` made by hand in this session on the
+GDS that `make layout` builds found no DRC error and an LVS match, against a copy of the
+schematic without its four estimated wire loads. The layout is not in the sign-off yet (see
+signoff/pending).
 
 ![Storage monitor layout](doc/fig/monitor_layout.png)
 
@@ -62,27 +63,25 @@ From a fresh clone:
 
 ## Results
 
-The system, burst and trim figures come from the clean-clone CI run of commit ee56e9d (8 cores,
-empty HOME, `.ci/run`), read from its run folders while it was still running, since it did not
-finish within the session. The other figures come from `signoff sim signoff/boult.toml BENCH`
-runs made while the blocks were finished (before commit efec293), with the same decks and
-options; those blocks have not changed since. Every figure is on the schematic with estimated
-wire loads. Rows that miss or are not measured stand in signoff/pending.
+Every figure below comes from the clean-clone CI run of commit ee56e9d (8 cores, empty HOME,
+`.ci/run`, started 00:29 UTC on 2026-12-24), read from its run folders. All are on the schematic
+with estimated wire loads. Rows that miss or are not measured stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1864 V) | | | burst |
-| function, VOUT error after READY | at most 3% | not read (run unfinished) | 0.219% | 0.209% | system (20 uA) |
-| calibration_time | at most 1 ms | not read (run unfinished) | 0.766 ms | 0.711 ms | system (20 uA) |
-| vout_peak_system (project) | at most 1.32 V | not read (run unfinished) | 1.2026 V | 1.2025 V | system (20 uA) |
+| function, VOUT error after READY | at most 3% | 0.197% (see below) | 0.219% | 0.209% | system (20 uA) |
+| calibration_time | at most 1 ms | 0.741 ms (see below) | 0.766 ms | 0.711 ms | system (20 uA) |
+| vout_peak_system (project) | at most 1.32 V | 1.2024 V (see below) | 1.2026 V | 1.2025 V | system (20 uA) |
 | charge_40_cycles | at most 40 | 7 | 10 | 6 | system (no load) |
 | node_floor_charging | at least -0.3 V | -0.163 V | -0.252 V | -0.151 V | system (no load) |
-| turn_on_untrimmed, seeds | 3.0 to 3.3 V | 3.134 to 3.164 V (20 of 20 seeds read) | 3.135 to 3.165 V (18 of 20 seeds read, 2 stopped) | 3.134 to 3.162 V (17 of 20 seeds read) | trim |
-| turn_off_trimmed, seeds | 2.75 to 2.85 V | 2.786 to 2.803 V (20 of 20 seeds read) | 2.784 to 2.801 V (18 of 20 seeds read, 2 stopped) | 2.786 to 2.805 V (17 of 20 seeds read) | trim |
-| vout_peak_trim (project) | at most 1.32 V | 1.2011 V | 1.2011 V | 1.2009 V | trim, nominal (signoff sim) |
-| limiter_high | at most 3.6 V | 3.510 V | 3.512 V | 3.510 V | limiter |
+| turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.134 to 3.164 V | 3.135 to 3.165 V (seeds 14 and 19 stopped) | 3.134 to 3.162 V | trim |
+| turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.786 to 2.803 V | 2.784 to 2.801 V (seeds 14 and 19 stopped) | 2.786 to 2.805 V | trim |
+| vout_peak_trim (project) | at most 1.32 V | 1.2011 V | 1.2012 V | 1.2009 V | trim, nominal |
+| limiter_high | at most 3.6 V | 3.510 V | 3.511 V | 3.510 V | limiter |
 | limiter_low | at least 3.4 V | 3.463 V | 3.465 V | 3.460 V | limiter |
 | node_floor_limiting | at least -0.3 V | -0.156 V | -0.185 V | -0.179 V | limiter |
+| limiter_phase_margin, 1 / 500 uA | at least 45 deg | 89.7 / 56.7 deg | 89.5 / 49.0 deg | 89.8 / 64.8 deg | limiter_ac |
 | booster_stress (project) | at most 3.6 V | 3.519 V | 3.552 V | 3.548 V | booster_stress |
 | slow_start, 5 Hz (project) | at least 3.3 V | 3.844 V | 4.137 V | 3.345 V | booster_slow |
 | ldo_regulation, 2.7 to 3.6 V, 0 and 500 uA | 1.164 to 1.236 V | 1.2001 to 1.2002 V | 1.2001 to 1.2002 V | 1.1997 to 1.2002 V | ldo_dc |
@@ -91,11 +90,21 @@ wire loads. Rows that miss or are not measured stand in signoff/pending.
 | ldo_light_step, 0 to 12 uA (project) | 1.176 to 1.224 V | 1.1832 to 1.2182 V | 1.1821 to 1.2187 V | 1.1835 to 1.2186 V | ldo_step |
 | ldo_ramp, 200 uA over 100 us (project) | 1.176 to 1.224 V | 1.1860 to 1.2079 V | 1.1853 to 1.2062 V | 1.1859 to 1.2089 V | ldo_step |
 | ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1044 / 1.2706 V | 1.0874 / 1.2808 V | 1.1164 / 1.2700 V | ldo_step |
+| standby_current | at most 1.5 uA | 0.632 uA | | | standby |
+| active_quiescent (stretch) | at most 15 uA | 6.89 uA | | | active |
 
-In the same CI run the unloaded tt system run, which ends at 3.3 V, took 73,813 accepted time
-points, the loaded ss_cold run 113,905 and the burst run 103,613 (the plan's budget is 60k). A
-tt trim run takes about 25k points (budget 10k) and, in a signoff sim run of this session,
-350 s of CPU time on one thread. The loaded tt system run had not finished after 87 minutes when this was written.
+In the same run the unloaded tt system run, which ends at 3.3 V, took 73,813 accepted time
+points, the loaded ss_cold run 113,905 and the burst run 103,613 (the plan's budget is 60k), and
+a tt trim run about 25k (budget 10k). A tt trim run takes 350 s of CPU time on one thread (a
+signoff sim run on commit efec293). The whole run took 8,922 s on 8 cores and 1,029 CPU-minutes
+(61,439 s user and 291 s system, as `.ci/run` printed), far over the 200 it must fit.
+
+In that run the loaded tt system run gave no value: the deck then went on after the 20 ms of
+regulation until the storage node reached 3.3 V, which the 20 uA load never lets it do at tt
+(it stays between 3.07 and 3.28 V), so the run simulated 0.45 s in 441,027 points and its
+post failed on the missing 3.3 V crossing. The tt figures of those three rows come from that
+run's record read with the post of this commit, which no longer asks a loaded run for the
+crossing, over 0.45 s of regulation rather than 20 ms. The deck now ends 20 ms after READY.
 
 ## Controller sequence
 
