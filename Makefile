@@ -1,8 +1,8 @@
 TCLSH ?= tclsh
 
-.PHONY: all netlist ctrl main test crossings layout clean
+.PHONY: all netlist ctrl main test crossings layout layout-figure flow logic noise review-load hold-release charge-record efficiency figures clean
 
-all: netlist ctrl
+all: netlist ctrl layout
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl
@@ -21,6 +21,33 @@ crossings: all
 
 layout:
 	$(TCLSH) scripts/layout.tcl
+
+layout-figure:
+	$(TCLSH) scripts/layout.tcl figure
+
+flow:
+	$(TCLSH) flow/flow.tcl
+
+logic:
+	$(TCLSH) scripts/logic.tcl
+
+noise: all
+	$(TCLSH) scripts/records.tcl noise
+
+review-load: all
+	$(TCLSH) scripts/records.tcl review-load
+
+hold-release: all
+	$(TCLSH) scripts/records.tcl hold-release
+
+charge-record: all
+	$(TCLSH) scripts/records.tcl charge-record
+
+efficiency: all
+	$(TCLSH) scripts/records.tcl efficiency
+
+figures:
+	$(TCLSH) scripts/figures.tcl $(RUN)
 
 clean:
 	rm -rf build

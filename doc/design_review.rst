@@ -30,7 +30,8 @@ from the review of the first transistor-level landing.
      - A power-on reset on VOUT, combined with RST_N, holds the controller in reset while the rail
        is low and for an RC time after.
      - The burst bench counts a second burst only if HOLD rose in it (a fresh calibration).
-       The Icarus reset test is pending.
+       Row ``logic_reset`` (Icarus reset test, tb/boult_ctrl_reset_tb.sv) and the reset and
+       second-start checks of row ``logic_bench`` (tb/boult_ctrl_tb.sv).
    * - 3
      - Near each zero crossing a branch could stack before the low pin's clamp conducts, so a stack
        above VSTORE pulls the low pin to a junction drop (about -0.55 V).
@@ -43,16 +44,26 @@ from the review of the first transistor-level landing.
      - serious
      - The system keeps its load at 20 uA or less until READY. The burst bench switches its
        200 uA load on from READY.
-     - Burst bench. The listed case with 300 uA present from turn-on is pending.
+     - Burst bench, and the listed case ``make review-load`` (tb/review_load.sp, outside CI):
+       the storage node precharged to 3.2 V, 300 uA drawn either from the turn-on crossing or
+       from READY. At tt on the schematic (run on the working tree that became commit
+       0d12245), with the load from the crossing READY rose 0.715 ms after it, the node was
+       already at 2.72 V, below the trimmed turn-off, and the switch opened 0.11 ms later at
+       2.717 V, so there was no trimmed on-time. With the same load from READY the switch
+       opened at the trimmed 2.796 V, 0.69 ms after READY.
    * - 5
      - A clock that stops during calibration leaves HOLD and CAL high and drains the storage node.
        A short RST_N pulse drops HOLD and CAL together.
      - serious
-     - The loadswitch block drops HOLD and CAL about 1.5 ms after HOLD rose, and delays the fall of
-       HOLD by about 60 us after CAL.
-     - Pending. The bench ``hold_release`` (clock stopped at the third trial bit, or a 1 us RST_N
-       pulse there, with the storage node ramped as in the trim bench) is built, but its ss_cold
-       and ff_hot runs have not finished yet.
+     - The loadswitch block drops CAL about 1.5 ms after HOLD rose, and HOLD about 60 us after
+       CAL, on the timeout as on a reset (the release delay starts from either).
+     - The listed case ``make hold-release`` (tb/hold_release.sp, outside CI; clock stopped at the
+       third trial bit, or a 1 us RST_N pulse there, storage ramped by the bench), run at ss_cold
+       and ff_hot on the working tree of the commit that made this fix (``signoff sim
+       records/records.toml hold_release --corner ss_cold,ff_hot --at hold_case=0,1``). With the
+       clock stopped CAL led HOLD by 65.6 us (ff_hot) and 150.6 us (ss_cold), and the switch
+       opened at the untrimmed turn-off, 2.806 and 2.785 V; with the RST_N pulse it opened at
+       2.796 and 2.793 V. Not run at tt and not in CI.
    * - 6
      - A free-running 32.768 kHz clock over a 0.45 s system run costs about 450k time points and
        breaks the 30-minute CI.

@@ -283,3 +283,112 @@ Loaded tt system run waited for a 3.3 V it never reached
    figures. Its record from that CI run, read with the new post, gives 0.741 ms, 0.197% and
    1.2024 V over 0.45 s of regulation.
 
+
+Controller sequence table one clock long
+   The controller's own testbench (tb/boult_ctrl_tb.sv) failed its first run on the clean RTL
+   because HOLD was asserted alone for 3 clocks, while the README's sequence table gave 4. The
+   RTL's settle count of 3 is what every trim and system run measured, so the table and the
+   testbench now give 3 clocks.
+
+Extracted comparator pulses COMP at power-up
+   The first run of tb/monitor_threshold.sp on the extracted monitor (signoff run of
+   signoff/monitor.toml on the working tree that became 0d12245) gave a turn-on of 1.475 V at
+   ss_cold. While the bench powers the storage node up at 150 V/ms, the comparator passes a 2 us
+   pulse to COMP near 1.35 V, before its bias has settled. The schematic, which has no junction
+   areas, shows no such pulse. The bench now takes its crossings from the start of its ramp, and
+   the pulse is left as it is since a booster charges the storage node far more slowly.
+
+Extracted monitor widens the hysteresis
+   On the extracted monitor at tt the turn-on rose from 3.152 to 3.161 V and the untrimmed
+   turn-off fell from 2.795 to 2.777 V against the schematic (signoff sim of monitor_threshold on
+   the working tree that became 0d12245).
+   The divider units extract with the drawn sizes, so the shift is the comparator's delay on
+   the 0.2 and 1 V/ms ramps, which grows with the drain and source junctions that the xschem
+   cells lack. The trimmed turn-off of a nominal tt trim run fell from 2.795 to 2.776 V, so the
+   margin to the 2.75 V limit is smaller than the schematic runs showed.
+
+Extracted monitor too slow for the CI budget
+   With the monitor's layout key in signoff/boult.toml, a nominal tt trim run took 31,042 points
+   and 684 CPU-s. A slower power-up (80 us instead of 20 us) brought it to 28,856 points and
+   621 CPU-s, against 24,909 points and 459 CPU-s for the same run on the schematic (signoff
+   sim on the working tree that became 0d12245, one thread each, on a shared machine). Over the 60 trim runs that is about 160
+   CPU-minutes more, which would take CI past its 120 minutes. The system-level benches
+   therefore still simulate the monitor's schematic, the monitor's own row is judged on the
+   extraction in signoff/monitor.toml, and the trim rows on the extracted monitor stand in
+   signoff/pending. The power-up stays at 20 us, since it made no difference on the schematic.
+
+Booster model as a charge per cycle falling with VSTORE
+   The first model gave the booster a charge per generator cycle that fell linearly with the
+   storage voltage. It did not fit the transistor benches: at a held storage level the stacks
+   take two to three cycles to build up, and the charge per cycle is not monotonic in the level.
+   Each branch is now a capacitor voltage with two states, charged from the generator through
+   one resistance and discharged into the storage node through another, both fitted to the
+   charge of every half cycle at four held levels.
+
+Model bench crashed at its end
+   The whole-macro deck of the model bench aborted with "munmap_chunk(): invalid pointer" when it
+   ended with ``quit`` right after the stop at the turn-on crossing. Without ``quit`` ngspice
+   exits cleanly. The trim bench once gave "corrupted size vs. prev_size" the same way.
+
+Held-level booster benches too slow
+   All four held storage levels in one deck ran past 13 CPU-minutes, and a start with uic
+   against the held source stopped with "timestep too small". Each level is now its own run from
+   an operating point.
+
+Seeded project row fell back to tt
+   vout_peak_trim was given the trim bench's 20 seeds to drop its three unseeded runs, and the
+   CI run of 0d12245 then judged it at tt only, since signoff takes seeds at the typical corner
+   unless the row lists its corners. The row now lists all three corners, so it is judged on the
+   same 60 seeded runs as the threshold rows, and it shares their two stopped ss_cold runs.
+
+CAL released with HOLD on the timeout
+   The hold-release case (``make hold-release``) showed that the load switch's timeout dropped CAL
+   and HOLD together, so with the clock stopped at the third trial bit at ff_hot the comparator
+   left its shorted inputs as the switch lost HOLD, and the switch opened at once at 3.21 V
+   rather than at the untrimmed turn-off. The CAL-before-HOLD delay acted only on a reset. The
+   release delay now starts from HOLD falling or from the timeout expiring (a NAND of HOLD and
+   the inverted timeout precharges the delay capacitor), HOLD follows the delay alone, and CAL
+   still drops at once with the timeout. In ``signoff sim records/records.toml hold_release
+   --corner ss_cold,ff_hot --at hold_case=0,1`` on the working tree (reltol 3e-4, one thread) CAL
+   led HOLD by 65.6 us at ff_hot and 150.6 us at ss_cold with the clock stopped, and the switch
+   opened at 2.806 and 2.785 V; with the 1 us RST_N pulse it opened at 2.796 and 2.793 V (at
+   ss_cold the controller raised HOLD again before the delay ran out, so HOLD stayed up through
+   the restart and CAL led its final fall by 810 us).
+
+Controller edges stopped the trim runs
+   In the CI runs of ee56e9d and 0d12245 the ss_cold trim seeds 14 and 19 stopped with "timestep
+   too small" at controller output edges (0.858 and 0.888 ms), and the project's CI of c1f35e1
+   failed in the boult sign-off after 6,549 s (the printed tail does not show which item, so that
+   these stops caused it is an inference). The likely cause, not shown, is that the dac_bridge
+   gives a straight 2 ns ramp between two breakpoints, the step can grow inside it, and Newton
+   crosses a rail buffer's switching point in one step. Each bridge output now reaches
+   its buffer through 20 kOhm into 100 fF, a rounded edge like a standard cell's output, and in
+   ``signoff sim signoff/boult.toml trim --corner ss_cold --samples 20`` on the working tree all 20
+   ss_cold seeds ran through, 14 and 19 among them: v_on 3.1348 to 3.1646 V, trimmed v_off 2.7838
+   to 2.8013 V, VOUT peak 1.1985 to 1.2048 V. The rounded edges cost points: seeds 1 and 2 took
+   28,116 and 36,841 points against 24,915 and 33,633 before (the same sim on c1f35e1), 200 to
+   430 more at every controller edge. To pay for them the trim run now ends 10 us after the
+   trimmed turn-off instead of at 2.6 ms, since the switch opening and the fall of VOUT behind it
+   bear on no figure. In the clean-clone CI run of 85cb1b3 all 60 trim seeds ran through, with
+   26,580 to 36,153 points a run, and the whole CI took 951 CPU-minutes against 887 for 0d12245.
+
+Solver tolerance and threads
+   Every ngspice run evaluated the kit's compiled devices on two OpenMP threads, ngspice's
+   default, so each run took about two cores: a 0.2 ms piece of the tt trim deck took 27.0 s of
+   wall time and 51.7 CPU-s on two threads against 39.0 s and 38.6 CPU-s with ``num_threads=1``,
+   and CI runs eight decks at once. Every configuration now sets ``num_threads=1``. At reltol
+   1e-4 a tt trim run took 27,762 points (seed 1, 488 s on one thread with the machine loaded).
+   At reltol 1e-3 it took 9,400 to 9,750 points with the same figures within 0.1 mV (tt seeds 1
+   and 2: v_on 3.1613 and 3.1552 V, trimmed v_off 2.8022 and 2.7965 V, against 3.1613, 3.1553,
+   2.8021 and 2.7965 V), but ss_cold seed 1 and ff_hot seed 2 stopped with "timestep too small"
+   at 2.498 and 2.501 ms, where the comparator's first stage swings as it flips at the trimmed
+   turn-off, and a KLU run of tt seed 1 stopped there too. More Newton iterations (itl4 100) did
+   not help, vntol 1e-7 rescued ff_hot only. At reltol 3e-4 both ran through with 16,351 and
+   16,482 points and gave v_on 3.1621 and 3.1548 V and trimmed v_off 2.8010 and 2.7980 V, within
+   0.03 mV of a run at reltol 1e-3 with abstol 1e-13 and chgtol 1e-16 (28,378 and 29,318
+   points). In ``signoff sim`` of the system and limiter benches at reltol 3e-4 the unloaded tt
+   system run took 46,521 points (76,702 at 1e-4 in the CI run of 85cb1b3) with the same figures
+   (7 cycles, node floor -0.163 V), and the loaded ff_hot run 50,345 points with t_ready 0.706 ms
+   and a 0.208% output error (0.708 ms and 0.209% at 1e-4). signoff/boult.toml and the records
+   outside CI now use reltol 3e-4; signoff/monitor.toml and the monitor's threshold bench keep
+   1e-4.

@@ -39,6 +39,9 @@ if {[catch {exec $python [file join $root scripts layout_gds.py] monitor.gds >@s
 puts "layout: wrote build/layout/monitor.gds"
 
 # FIGURE
+if {[lindex $argv 0] ne "figure"} {
+    exit 0
+}
 set figure [file join $root doc fig monitor_layout.png]
 file mkdir [file dirname $figure]
 if {[catch {exec $python [file join $root scripts layout_figure.py] monitor.gds $figure >@stdout 2>@stderr}]} {

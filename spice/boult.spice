@@ -8,6 +8,17 @@ XMP2 OUT MID VOUT VOUT sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMN2 OUT MID VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends railbuf
 
+* Each bridge output reaches its buffer through 20 kOhm into 100 fF (2 ns), a rounded edge in
+* place of the bridge's straight 2 ns ramp. These two ideal parts stand for the controller's
+* output stage, which is not drawn; they sit before the rail buffers, not between analog
+* blocks. With them the ss_cold trim seeds that stopped at controller edges ran through; why
+* the bare ramp stopped is a likely cause, not a shown one (doc/failures.rst, "Controller edges
+* stopped the trim runs").
+.subckt edge IN OUT VSS
+R1 IN OUT 20k
+C1 OUT VSS 100f
+.ends edge
+
 .subckt ctrl VOUT CLK RSTN_L COMP_L HOLD CAL TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 READY VSS
 Aread [CLK RSTN_L COMP_L] [clk_d rstn_d comp_d] reader
 .model reader adc_bridge in_low=0.5 in_high=0.7
@@ -19,15 +30,24 @@ Awrite [hold_d cal_d sign_d trim0_d trim1_d trim2_d trim3_d trim4_d ready_d]
 + [hold_a cal_a sign_a trim0_a trim1_a trim2_a trim3_a trim4_a ready_a] writer
 .model writer dac_bridge out_low=0 out_high=1.2 t_rise=2n t_fall=2n
 
-XB0 hold_a HOLD VOUT VSS railbuf
-XB1 cal_a CAL VOUT VSS railbuf
-XB2 sign_a TRIM_S VOUT VSS railbuf
-XB3 trim0_a TRIM_0 VOUT VSS railbuf
-XB4 trim1_a TRIM_1 VOUT VSS railbuf
-XB5 trim2_a TRIM_2 VOUT VSS railbuf
-XB6 trim3_a TRIM_3 VOUT VSS railbuf
-XB7 trim4_a TRIM_4 VOUT VSS railbuf
-XB8 ready_a READY VOUT VSS railbuf
+XE0 hold_a hold_e VSS edge
+XE1 cal_a cal_e VSS edge
+XE2 sign_a sign_e VSS edge
+XE3 trim0_a trim0_e VSS edge
+XE4 trim1_a trim1_e VSS edge
+XE5 trim2_a trim2_e VSS edge
+XE6 trim3_a trim3_e VSS edge
+XE7 trim4_a trim4_e VSS edge
+XE8 ready_a ready_e VSS edge
+XB0 hold_e HOLD VOUT VSS railbuf
+XB1 cal_e CAL VOUT VSS railbuf
+XB2 sign_e TRIM_S VOUT VSS railbuf
+XB3 trim0_e TRIM_0 VOUT VSS railbuf
+XB4 trim1_e TRIM_1 VOUT VSS railbuf
+XB5 trim2_e TRIM_2 VOUT VSS railbuf
+XB6 trim3_e TRIM_3 VOUT VSS railbuf
+XB7 trim4_e TRIM_4 VOUT VSS railbuf
+XB8 ready_e READY VOUT VSS railbuf
 .ends ctrl
 
 * TOP LEVEL

@@ -75,8 +75,6 @@ XRT29 DT29 DT28 VSS rhigh w=0.5u l=58.6u
 XRT30 DT30 DT29 VSS rhigh w=0.5u l=58.6u
 XRT31 DT31 DT30 VSS rhigh w=0.5u l=58.6u
 XRT32 VSTORE DT31 VSS rhigh w=0.5u l=58.6u
-Xw1 TAP VSS cparasitic c=20f ; divider run to the comparator
-Xw2 HYST VSS cparasitic c=10f
 
 * HYSTERESIS SWITCH
 XMH HYST COMP TAP VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; about 5 kOhm against 1.33 MOhm of segment
@@ -86,11 +84,9 @@ XMCP CAL_B CAL_H VSTORE VSTORE sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p 
 XMCN CAL_B CAL_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSEL TAP CAL_B INP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCAL VREF CAL_H INP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xw3 INP VSS cparasitic c=5f
 
 * COMPARATOR
 Xcomp INP VREF VBP TRIMP TRIMN COMP VSTORE VSS monitor_comp
-Xw4 COMP VSS cparasitic c=10f
 
 * TRIM SIGN
 * TRIM_S is 1.2 V logic and this block has no 1.2 V rail, so the complement is made

@@ -26,7 +26,8 @@ ILOAD VOUT 0 pwl(0 0 400u 0 401u {iload})
 
 .save V(VOUT)
 .control
-tran 0.2u 1m
+* The soft-start and the switch edge set their own steps, so 2 us is the longest step.
+tran 0.2u 1m 0 2u
 let points = length(time)
 echo "points = $&points"
 set wr_singlescale

@@ -38,8 +38,10 @@ let points = length(time)
 let v_on = -1
 let v_off_untrimmed = -1
 let i_store = -1
-meas tran v_on find v(vstore) when v(comp)=1.4 rise=1
-meas tran v_off_untrimmed find v(vstore) when v(comp)=1.4 fall=1
+* Crossings count from the start of the ramp. The extracted comparator at ss_cold passes a
+* 2 us pulse to COMP near 1.35 V while the node powers up at 150 V/ms, which is no threshold.
+meas tran v_on find v(vstore) when v(comp)=1.4 rise=1 td=350u
+meas tran v_off_untrimmed find v(vstore) when v(comp)=1.4 fall=1 td=350u
 meas tran i_store avg i(vmeter) from=200u to=350u
 
 if v_on > 0

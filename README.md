@@ -36,19 +36,22 @@ the controller co-simulated in Icarus through ngspice's d_cosim.
 The top level (spice/boult.spice) instantiates the blocks, the co-simulated controller and
 its rail buffers on VOUT, and estimated wire loads between blocks.
 
-The storage monitor has a first-cut layout (layout/monitor.tcl, 149 x 303 um, below). The
-script places the 63 divider units, the 55 trim DAC units and the comparator's pair and mirror
-in common-centroid arrays. A `signoff run --only drc,lvs` made by hand in this session on the
-GDS that `make layout` builds found no DRC error and an LVS match, against a copy of the
-schematic without its four estimated wire loads. The layout is not in the sign-off yet (see
-signoff/pending).
+The storage monitor is drawn (layout/monitor.tcl, 149 x 303 um, below). The script places the
+63 divider units, the 55 trim DAC units and the comparator's pair and mirror in common-centroid
+arrays. signoff/monitor.toml judges the drawn monitor on its own: the kit's DRC, LVS against
+spice/monitor.spice, capacitance extraction, and the turn-on threshold of the extracted monitor
+at the three corners (row monitor_turn_on). The whole-macro benches of signoff/boult.toml still
+simulate the monitor's schematic, because the extracted monitor costs about a third more CPU
+time per trim run than CI has room for (see doc/failures.rst and signoff/pending).
 
 ![Storage monitor layout](doc/fig/monitor_layout.png)
 
 ## Running
 
 The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice 45 with the Icarus d_cosim plug-in, Icarus
-Verilog, xschem, Tcl with tcllib and the `signoff` command must be on the machine. `signoff`
+Verilog, xschem, Magic, KLayout's Python module (`$PYTHON_EXE`), OpenVAF, Yosys, OpenROAD with
+the stock flow under `$FLOW_HOME`, Tcl with tcllib and the `signoff` command must be on the
+machine. `signoff`
 is the project's sign-off tool. Its last line gives the verdict, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means every failure stands on the pending list (signoff/pending).
 
@@ -58,26 +61,33 @@ From a fresh clone:
 |---|---|
 | `make main` | builds the leaf netlists and the controller, then runs the whole macro at tt from empty storage through calibration and regulation, and prints its figures |
 | `make test` | builds everything, runs the measurement tests and `signoff run` on every configuration in signoff/, and prints the pending list (this is what `.ci/run` calls) |
-| `make layout` | draws the storage monitor with Magic (layout/monitor.tcl) into build/layout/monitor.gds and redraws doc/fig/monitor_layout.png |
+| `make layout` | draws the storage monitor with Magic (layout/monitor.tcl) into build/layout/monitor.gds; `make layout-figure` also redraws doc/fig/monitor_layout.png |
+| `make logic` | runs the controller's self-checking testbench and its Icarus reset test |
+| `make flow` | takes the controller through the stock OpenROAD flow (flow/flow.tcl) and prints routing violations and slack at the slow and fast corners |
 | `make crossings` | runs each block's shortest bench at the specification's range crossings, outside CI, and writes doc/crossings.rst |
+| `make noise`, `make review-load`, `make hold-release` | records outside CI: the comparator's noise estimate, and the design review's 300 uA load case and hold-release case |
+| `make figures RUN=build/signoff/boult` | redraws the datasheet's transistor plots from the run folders of one signoff run (needs gnuplot, Debian's gnuplot-nox) |
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit ee56e9d (8 cores, empty HOME,
-`.ci/run`, started 00:29 UTC on 2026-12-24), read from its run folders. All are on the schematic
-with estimated wire loads. Rows that miss or are not measured stand in signoff/pending.
+Every figure below comes from the clean-clone CI run of commit 85cb1b3 (`.ci/run` on 8 cores,
+empty HOME, CI=true, started 14:52 UTC on 2026-12-24), which passed: boult SIGNOFF PASS (33 of 33 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 160 of 160. All 60 trim seeds ran
+through in it, so the three trim rows are judged on every seed. The whole-macro rows are on
+the schematic, and monitor_turn_on is on the extracted monitor. Rows that miss or are not
+measured stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1864 V) | | | burst |
-| function, VOUT error after READY | at most 3% | 0.197% (see below) | 0.219% | 0.209% | system (20 uA) |
-| calibration_time | at most 1 ms | 0.741 ms (see below) | 0.766 ms | 0.711 ms | system (20 uA) |
-| vout_peak_system (project) | at most 1.32 V | 1.2024 V (see below) | 1.2026 V | 1.2025 V | system (20 uA) |
+| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1863 V) | | | burst |
+| function, VOUT error after READY | at most 3% | 0.197% | 0.219% | 0.209% | system (20 uA) |
+| calibration_time | at most 1 ms | 0.738 ms | 0.765 ms | 0.708 ms | system (20 uA) |
+| vout_peak_system (project) | at most 1.32 V | 1.2024 V | 1.2026 V | 1.2025 V | system (20 uA) |
 | charge_40_cycles | at most 40 | 7 | 10 | 6 | system (no load) |
 | node_floor_charging | at least -0.3 V | -0.163 V | -0.252 V | -0.151 V | system (no load) |
-| turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.134 to 3.164 V | 3.135 to 3.165 V (seeds 14 and 19 stopped) | 3.134 to 3.162 V | trim |
-| turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.786 to 2.803 V | 2.784 to 2.801 V (seeds 14 and 19 stopped) | 2.786 to 2.805 V | trim |
-| vout_peak_trim (project) | at most 1.32 V | 1.2011 V | 1.2012 V | 1.2009 V | trim, nominal |
+| turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.134 to 3.164 V | 3.135 to 3.165 V | 3.134 to 3.162 V | trim |
+| turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.786 to 2.803 V | 2.784 to 2.801 V | 2.786 to 2.805 V | trim |
+| vout_peak_trim (project), 20 seeds | at most 1.32 V | 1.2048 V | 1.2048 V | 1.2043 V | trim |
+| monitor_turn_on, extracted | 3.0 to 3.3 V | 3.161 V | 3.163 V | 3.158 V | monitor_threshold (signoff/monitor.toml) |
 | limiter_high | at most 3.6 V | 3.510 V | 3.511 V | 3.510 V | limiter |
 | limiter_low | at least 3.4 V | 3.463 V | 3.465 V | 3.460 V | limiter |
 | node_floor_limiting | at least -0.3 V | -0.156 V | -0.185 V | -0.179 V | limiter |
@@ -92,19 +102,35 @@ with estimated wire loads. Rows that miss or are not measured stand in signoff/p
 | ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1044 / 1.2706 V | 1.0874 / 1.2808 V | 1.1164 / 1.2700 V | ldo_step |
 | standby_current | at most 1.5 uA | 0.632 uA | | | standby |
 | active_quiescent (stretch) | at most 15 uA | 6.89 uA | | | active |
+| model_agreement, time from 0 V to turn-on | at most 10% | 0.89% (60.72 ms model, 61.26 ms transistors) | | | model |
+| efficiency (stretch), on the model | at least 20% | 19.92% (missed) | | | model |
+| logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown outputs | | | logic |
+| flow_routing | 0 | 0 violations | | | flow |
+| flow setup / hold slack, slow corner | at least 0 ns | 24,413 / 0.368 ns | | | flow |
+| flow setup / hold slack, fast corner | at least 0 ns | 24,414 / 0.098 ns | | | flow |
 
-In the same run the unloaded tt system run, which ends at 3.3 V, took 73,813 accepted time
-points, the loaded ss_cold run 113,905 and the burst run 103,613 (the plan's budget is 60k), and
-a tt trim run about 25k (budget 10k). A tt trim run takes 350 s of CPU time on one thread (a
-signoff sim run on commit efec293). The whole run took 8,922 s on 8 cores and 1,029 CPU-minutes
-(61,439 s user and 291 s system, as `.ci/run` printed), far over the 200 it must fit.
+In the same run the loaded tt system run took 91,355 accepted time points (the plan's budget
+is 60k), the unloaded one 76,702, the loaded ss_cold run 116,752, the burst run 109,573, and a
+tt trim run 27,337 to 32,362 (budget 10k). The model bench took under 20 minutes (its run folder was made at 16:40 UTC, and the whole run
+ended at 17:02 after the faults and the monitor sign-off). The whole run took 7,681 s on 8 cores and 951 CPU-minutes
+(56,485 s user and 281 s system, as `.ci/run` printed), far over the 200 it must fit and over 120
+minutes of wall time on this machine. signoff starts the runs in the order of the rows (the
+locked ones first), not of the benches, so the limiter and model runs start after the trim runs.
 
-In that run the loaded tt system run gave no value: the deck then went on after the 20 ms of
-regulation until the storage node reached 3.3 V, which the 20 uA load never lets it do at tt
-(it stays between 3.07 and 3.28 V), so the run simulated 0.45 s in 441,027 points and its
-post failed on the missing 3.3 V crossing. The tt figures of those three rows come from that
-run's record read with the post of this commit, which no longer asks a loaded run for the
-crossing, over 0.45 s of regulation rather than 20 ms. The deck now ends 20 ms after READY.
+## Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and
+each must turn a passing check into a failing one.
+
+| Fault | Patch | Must fail | Seen on a patched copy of the working tree |
+|---|---|---|---|
+| LDO Miller capacitor 40 fF instead of 4 pF | ldo_miller.patch | ldo_phase_margin | `signoff sim` of ldo_ac at tt: -6.3 deg at no load, -42.5 deg at 500 uA |
+| limiter sense line two units above its tap | limiter_tap.patch | standby_current | `signoff sim` of standby at tt: 1056 uA. The model bench fitted the limiter onset at 2.915 V against 3.498 V, then stopped because the model never reached its turn-on |
+| monitor divider tap drawn on the 20th bottom unit | divider_tap.patch (layout) | lvs, in signoff/monitor.toml | `signoff run signoff/monitor.toml`: fault caught by LVS |
+| controller trial bit never cleared | logic_trial_bit.patch | logic_bench | the testbench reported 1 failure (trim_code: the search ended away from the best code) |
+
+The CI runs of 0d12245 and 85cb1b3 each caught all four: faults 3 of 3 in signoff/boult.toml and 1 of 1 in
+signoff/monitor.toml.
 
 ## Controller sequence
 
@@ -114,7 +140,7 @@ The controller runs on VOUT from the 32.768 kHz CLK. The reset is the power-on r
 | Step | Clocks | Outputs |
 |---|---|---|
 | reset release synchroniser | 2 | all low |
-| HOLD asserted, LDO settles | 4 | HOLD |
+| HOLD asserted, LDO settles | 3 | HOLD |
 | CAL, comparator onto the shorted inputs | 3 | HOLD, CAL |
 | sign sampled, then five trials from the MSB | 1 + 10 | HOLD, CAL, TRIM |
 | inputs restored, comparator back on the divider | 2 | HOLD, TRIM |
@@ -126,7 +152,8 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
 
 ## Simulation notes
 
-- Every run uses `method=gear maxord=1 reltol=1e-4 rshunt=1e12 trtol=1`. Once a circuit holds
+- Every run of signoff/boult.toml uses `method=gear maxord=1 reltol=3e-4 rshunt=1e12 trtol=1
+  num_threads=1` (reltol and threads: doc/failures.rst, "Solver tolerance and threads"). Once a circuit holds
   XSPICE devices (the controller's bridges) ngspice cuts trtol to 1 in any case. With
   second-order integration, or at trtol 7 (ngspice's `xtrtol`), runs stop with a NaN at
   switching events: the kit's PSP model has no voltage limiting, and a compiled Verilog-A
@@ -148,6 +175,7 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
 
 ## Documents
 
+- doc/datasheet.rst: pins, operating conditions, electrical characteristics and curves.
 - doc/design_review.rst: the review of the plan, its fixes and the runs that cover them.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/crossings.rst: each block's shortest bench at the range crossings (slow and hot, fast and
