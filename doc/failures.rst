@@ -389,6 +389,13 @@ Solver tolerance and threads
    points). In ``signoff sim`` of the system and limiter benches at reltol 3e-4 the unloaded tt
    system run took 46,521 points (76,702 at 1e-4 in the CI run of 85cb1b3) with the same figures
    (7 cycles, node floor -0.163 V), and the loaded ff_hot run 50,345 points with t_ready 0.706 ms
-   and a 0.208% output error (0.708 ms and 0.209% at 1e-4). signoff/boult.toml and the records
-   outside CI now use reltol 3e-4; signoff/monitor.toml and the monitor's threshold bench keep
-   1e-4.
+   and a 0.208% output error (0.708 ms and 0.209% at 1e-4). With these figures every configuration
+   was first moved to reltol 3e-4, and in the clean-clone CI run of 33f18f1 (stopped by hand
+   after 36 minutes) four of the six system runs then stopped with "timestep too small" at the
+   Schottky clamp on GENP while charging (tt and ff_hot loaded at 13.2 and 7.9 ms, ss_cold
+   unloaded and loaded at 18.0 and 18.3 ms), although the same benches at 3e-4 had run through
+   on the tree before the load switch's timeout change; the clamp's margin at 3e-4 is too thin
+   for a change elsewhere in the netlist. The 28 trim runs that had finished in it ran through,
+   with 16,484 to 20,455 points. So the configurations keep reltol 1e-4 with one thread, and
+   only the trim and hold-release decks, which have no booster, set reltol 3e-4 in a line of
+   their own after the header's options.

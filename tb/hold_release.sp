@@ -48,6 +48,10 @@ ROUT VOUT OUT 0.05
 COUT OUT 0 1n
 RLOAD VOUT 0 {vref / iload}
 
+
+* TOLERANCE
+* reltol 3e-4 after the header's 1e-4, as in the trim bench (tb/trim.sp, TOLERANCE).
+.options reltol=3e-4
 .control
 save v(vstore) v(comp) v(sw_on) v(xsw.hold_h) v(cal_h) v(tried) v(rst_n) v(ready)
 * The time step: the ramps move 1 mV in 5 us and the clock's half period is 15 us, so 5 us is

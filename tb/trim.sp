@@ -39,6 +39,13 @@ ROUT VOUT OUT 0.05
 COUT OUT 0 1n
 RLOAD VOUT 0 {vref / iload}
 
+
+* TOLERANCE
+* The run has no booster, so it takes reltol 3e-4 in place of the configuration's 1e-4: about
+* 0.6 times the points for figures within 0.03 mV, while 1e-3 stopped runs at the comparator's
+* flip (doc/failures.rst, "Solver tolerance and threads"). This line comes after the header's
+* options, so ngspice takes its value.
+.options reltol=3e-4
 .control
 save v(vstore) v(comp) v(vout) v(ready) v(trim_s) v(trim_0) v(trim_1) v(trim_2) v(trim_3) v(trim_4)
 * The time step: the slow ramp moves 1 mV in 5 us and the clock's half period is 15 us, so

@@ -152,8 +152,9 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
 
 ## Simulation notes
 
-- Every run of signoff/boult.toml uses `method=gear maxord=1 reltol=3e-4 rshunt=1e12 trtol=1
-  num_threads=1` (reltol and threads: doc/failures.rst, "Solver tolerance and threads"). Once a circuit holds
+- Every run of signoff/boult.toml uses `method=gear maxord=1 reltol=1e-4 rshunt=1e12 trtol=1
+  num_threads=1`, and the trim bench, which has no booster, sets reltol 3e-4 (doc/failures.rst,
+  "Solver tolerance and threads"). Once a circuit holds
   XSPICE devices (the controller's bridges) ngspice cuts trtol to 1 in any case. With
   second-order integration, or at trtol 7 (ngspice's `xtrtol`), runs stop with a NaN at
   switching events: the kit's PSP model has no voltage limiting, and a compiled Verilog-A
