@@ -25,6 +25,11 @@ A shunt limiter holds the storage node near 3.5 V.
 Where the figures come from
 ---------------------------
 
+Commits 41a1cb6, 0d12245, c1f35e1, 85cb1b3 and c15c032, named in these documents, were made
+by an earlier session whose commits did not land in this history; their changes arrived
+together in commit 33f18f1, with a change of solver options (doc/failures.rst);
+the CI runs named after them were run on those commits' trees.
+
 Every figure below names its source. Transistor figures come from one clean-clone CI run
 (``.ci/run`` on 8 cores with an empty HOME) unless a row says otherwise:
 

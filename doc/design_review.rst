@@ -55,15 +55,17 @@ from the review of the first transistor-level landing.
      - A clock that stops during calibration leaves HOLD and CAL high and drains the storage node.
        A short RST_N pulse drops HOLD and CAL together.
      - serious
-     - The loadswitch block drops CAL about 1.5 ms after HOLD rose, and HOLD about 60 us after
-       CAL, on the timeout as on a reset (the release delay starts from either).
+     - The loadswitch block drops HOLD and CAL about 1.5 ms after HOLD rose, and delays the fall of
+       HOLD by about 60 us after CAL on a reset; on the timeout CAL should lead too, which is not
+       built yet.
      - The listed case ``make hold-release`` (tb/hold_release.sp, outside CI; clock stopped at the
-       third trial bit, or a 1 us RST_N pulse there, storage ramped by the bench), run at ss_cold
-       and ff_hot on the working tree of the commit that made this fix (``signoff sim
-       records/records.toml hold_release --corner ss_cold,ff_hot --at hold_case=0,1``). With the
-       clock stopped CAL led HOLD by 65.6 us (ff_hot) and 150.6 us (ss_cold), and the switch
-       opened at the untrimmed turn-off, 2.806 and 2.785 V; with the RST_N pulse it opened at
-       2.796 and 2.793 V. Not run at tt and not in CI.
+       third trial bit, or a 1 us RST_N pulse there, storage ramped by the bench), run at the
+       three corners on the working tree of commit 41a1cb6. HOLD dropped 1.13 to 1.96 ms after it
+       rose with the clock stopped, and the switch opened above 2.7 V in all six runs. Two misses
+       stand in signoff/pending: on the timeout CAL falls with HOLD, not before it, and with the
+       clock stopped at ff_hot the switch opened at once at 3.21 V instead of at the untrimmed
+       turn-off. A fix passed this case at ss_cold and ff_hot but stopped the system runs while
+       charging, and was taken out (doc/failures.rst, "CAL released with HOLD on the timeout").
    * - 6
      - A free-running 32.768 kHz clock over a 0.45 s system run costs about 450k time points and
        breaks the 30-minute CI.

@@ -342,18 +342,21 @@ Seeded project row fell back to tt
    same 60 seeded runs as the threshold rows, and it shares their two stopped ss_cold runs.
 
 CAL released with HOLD on the timeout
-   The hold-release case (``make hold-release``) showed that the load switch's timeout dropped CAL
+   The hold-release case (``make hold-release``) showed that the load switch's timeout drops CAL
    and HOLD together, so with the clock stopped at the third trial bit at ff_hot the comparator
    left its shorted inputs as the switch lost HOLD, and the switch opened at once at 3.21 V
-   rather than at the untrimmed turn-off. The CAL-before-HOLD delay acted only on a reset. The
-   release delay now starts from HOLD falling or from the timeout expiring (a NAND of HOLD and
-   the inverted timeout precharges the delay capacitor), HOLD follows the delay alone, and CAL
-   still drops at once with the timeout. In ``signoff sim records/records.toml hold_release
-   --corner ss_cold,ff_hot --at hold_case=0,1`` on the working tree (reltol 3e-4, one thread) CAL
+   rather than at the untrimmed turn-off. The CAL-before-HOLD delay acts only on a reset. A fix
+   was tried: the release delay started from HOLD falling or from the timeout expiring (a NAND
+   of HOLD and the inverted timeout precharged the delay capacitor), HOLD followed the delay
+   alone, and CAL still dropped at once with the timeout. In ``signoff sim records/records.toml
+   hold_release --corner ss_cold,ff_hot --at hold_case=0,1`` (reltol 3e-4, one thread) CAL then
    led HOLD by 65.6 us at ff_hot and 150.6 us at ss_cold with the clock stopped, and the switch
-   opened at 2.806 and 2.785 V; with the 1 us RST_N pulse it opened at 2.796 and 2.793 V (at
-   ss_cold the controller raised HOLD again before the delay ran out, so HOLD stayed up through
-   the restart and CAL led its final fall by 810 us).
+   opened at 2.806 and 2.785 V, and at 2.796 and 2.793 V with the RST_N pulse. But with it the
+   whole-macro system runs stopped while charging (see "Solver tolerance and threads"), at
+   reltol 3e-4 and 1e-4 alike, so it was taken out and the item stays open. The fix lies in the
+   new loop it made (the delay now depends on the timeout, whose bias depends on the delay)
+   while the storage node is too low for the gates to have defined levels; that is a guess that
+   no run has tested.
 
 Controller edges stopped the trim runs
    In the CI runs of ee56e9d and 0d12245 the ss_cold trim seeds 14 and 19 stopped with "timestep
@@ -391,11 +394,15 @@ Solver tolerance and threads
    (7 cycles, node floor -0.163 V), and the loaded ff_hot run 50,345 points with t_ready 0.706 ms
    and a 0.208% output error (0.708 ms and 0.209% at 1e-4). With these figures every configuration
    was first moved to reltol 3e-4, and in the clean-clone CI run of 33f18f1 (stopped by hand
-   after 36 minutes) four of the six system runs then stopped with "timestep too small" at the
+   after 36 minutes) four of the six system runs stopped with "timestep too small" at the
    Schottky clamp on GENP while charging (tt and ff_hot loaded at 13.2 and 7.9 ms, ss_cold
-   unloaded and loaded at 18.0 and 18.3 ms), although the same benches at 3e-4 had run through
-   on the tree before the load switch's timeout change; the clamp's margin at 3e-4 is too thin
-   for a change elsewhere in the netlist. The 28 trim runs that had finished in it ran through,
-   with 16,484 to 20,455 points. So the configurations keep reltol 1e-4 with one thread, and
-   only the trim and hold-release decks, which have no booster, set reltol 3e-4 in a line of
-   their own after the header's options.
+   unloaded and loaded at 18.0 and 18.3 ms); the 28 trim runs that had finished in it ran
+   through, with 16,484 to 20,455 points. The configurations went back to reltol 1e-4 with the
+   trim and hold-release decks at 3e-4 (commit 4c9d659), and in its clean-clone CI run (stopped
+   by hand after 20 minutes) the tt loaded and both ss_cold system runs stopped at the same
+   clamp at 13.2, 18.1 and 18.3 ms. So the tolerance was not the cause: both commits carried the
+   load switch's timeout change (see "CAL released with HOLD on the timeout"), and the same
+   system runs at 3e-4 without it had run through. The timeout change was taken out again. The
+   configurations keep reltol 1e-4 with one thread (a 0.2 ms piece of the trim deck gave the
+   same points and node voltages to seven digits on one and on two threads), and only the trim
+   and hold-release decks, which have no booster, set reltol 3e-4 after the header's options.

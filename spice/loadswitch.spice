@@ -23,10 +23,8 @@ XMBK NGATE BIAS_ONB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p p
 * Timing capacitors are thick-oxide gate capacitors, 4.3 fF/um2 and denser than MIM. The MIM
 * model's 55 mOhm series resistor stalled the transient solver at every switch event.
 * CAL must drop about 60 us before HOLD on any release, so the comparator settles on its real
-* input before it takes the switch back. A release is HOLD falling or the timeout expiring, so
-* the delay also runs from the timeout, while CAL is dropped at once (review case 5).
-XNR REL_B HOLD_U EXPIRED VSTORE VSS hvnandn ; low while HOLD is up and the timeout has not expired
-XMDP DELAY REL_B VSTORE VSTORE sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fast precharge
+* input before it takes the switch back.
+XMDP DELAY HOLDB_U VSTORE VSTORE sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fast precharge
 XMDN DELAY NGATE VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 60 nA sink
 XMDK DELAY BIAS_ONB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; finishes the discharge once the bias is off
 XCD VSS DELAY VSS VSS sg13_hv_nmos w=24u l=24u ng=1 as=8.2p ad=8.2p ps=48.7u pd=48.7u ; gate capacitor, 2.4 pF
@@ -34,8 +32,8 @@ XSD HOLD_DB DELAY VSTORE VSS slowinv
 XID HOLD_D HOLD_DB VSTORE VSS hvinv
 
 * HOLD TIMEOUT
-* A stopped clock would leave HOLD and CAL up and drain the storage node, so CAL is dropped
-* about 1.5 ms after HOLD rose, and HOLD about 60 us later through the release delay.
+* A stopped clock would leave HOLD and CAL up and drain the storage node, so both are dropped
+* about 1.5 ms after HOLD rose.
 XMTP TIMER PGATE BIAS_TOP VSTORE sg13_hv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/48 of the reference, about 10 nA
 XMTN TIMER HOLDB_U VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reset while HOLD is low
 XCT VSS TIMER VSS VSS sg13_hv_nmos w=60u l=65u ng=1 as=20p ad=20p ps=121u pd=121u ; gate capacitor, about 17 pF once inverted
@@ -43,8 +41,7 @@ XST EXPIREDB TIMER VSTORE VSS slowinv
 XIT EXPIRED EXPIREDB VSTORE VSS hvinv
 
 * GATED HOLD AND CAL
-* HOLD follows the delayed release, which already holds the timeout; CAL drops with the timeout.
-XNH HOLD_HB HOLD_D VSTORE VSS hvinv
+XNH HOLD_HB HOLD_D EXPIRED VSTORE VSS hvnandn
 XIHH HOLD_H HOLD_HB VSTORE VSS hvinv
 XNC CAL_HB CAL_U EXPIRED VSTORE VSS hvnandn
 XIHC CAL_H CAL_HB VSTORE VSS hvinv
