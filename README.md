@@ -70,6 +70,14 @@ From a fresh clone:
 
 ## Results
 
+Commits 41a1cb6, 0d12245, c1f35e1, 85cb1b3 and c15c032, named in these documents, were made by
+an earlier session whose commits did not land in this history; their changes arrived together
+in commit 33f18f1. The CI runs named after them were run on those commits' trees. Since then
+every ngspice run uses one thread, and the trim bench takes reltol 3e-4 in place of 1e-4
+(doc/failures.rst, "Solver tolerance and threads"); in the clean-clone CI run of 9f53915 the tt
+and ff_hot system runs gave the same points and figures as in that of 85cb1b3, and the trim
+figures below are still those of 85cb1b3 at reltol 1e-4.
+
 Every figure below comes from the clean-clone CI run of commit 85cb1b3 (`.ci/run` on 8 cores,
 empty HOME, CI=true, started 14:52 UTC on 2026-12-24), which passed: boult SIGNOFF PASS (33 of 33 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 160 of 160. All 60 trim seeds ran
 through in it, so the three trim rows are judged on every seed. The whole-macro rows are on
