@@ -50,23 +50,18 @@ RLOAD VOUT 0 {vref / iload}
 save v(vstore) v(comp) v(vout) v(ready) v(trim_s) v(trim_0) v(trim_1) v(trim_2) v(trim_3) v(trim_4)
 * The time step: the slow ramp moves 1 mV in 5 us and the clock's half period is 15 us, so
 * 5 us is the longest step; the comparator and switch edges set their own steps.
-* The run ends 10 us after the trimmed turn-off, once its figures are taken: the switch opening
-* and the fall of VOUT behind it cost points and bear on no figure. COMP toggles while the
-* controller calibrates, so the watch for its fall starts where the ramp starts to fall (2.05 ms,
-* the PWL above). If READY has not risen by then, the watch stops at a calibration toggle and
-* post finds no COMP fall after READY, so the run gives no figure; a turn-off below 2.7 V runs
-* to the end at 2.6 ms and gives none either.
+* The run ends at the trimmed turn-off, once its figures are taken: the switch opening and the
+* fall of VOUT behind it cost about 2k points (2,003 in the tt run of 15aee6b) and bear on no
+* figure, and the last point already lies past the crossing that post interpolates. COMP toggles
+* while the controller calibrates, so the watch for its fall starts where the ramp starts to
+* fall (2.05 ms, the PWL above). If READY has not risen by then, the watch stops at a
+* calibration toggle and post finds no COMP fall after READY, so the run gives no figure; a
+* turn-off below 2.7 V runs to the end at 2.6 ms and gives none either.
 stop when time > 2.05m
 tran 2u 2.6m 0 5u uic
 delete all
 stop when v(comp) < 1.5
 resume
-if time[length(time) - 1] < 2.59m
-  let t_end = time[length(time) - 1] + 10u
-  delete all
-  stop when time > $&t_end
-  resume
-end
 let points = length(time)
 echo "points = $&points"
 set wr_singlescale
