@@ -263,9 +263,13 @@ Leaf cells from xschem had no junction areas
    device (0.34 um strips, shared inner strips) was tried. With it, hand reruns of the decks of
    tt trim seeds 6 and 9 ran through at trtol 1 with 20 ns edges, after both had stopped in CI,
    but seed 6 also ran through
-   with 2 ns edges and no areas, so these runs do not show that the areas help convergence. The
-   areas are not in the blocks yet, because they move every block's figures and need a whole CI
-   run (signoff/pending).
+   with 2 ns edges and no areas, so these runs do not show that the areas help convergence.
+   The netlister (scripts/netlist.tcl) now adds the areas to every MOS line of a leaf cell by the
+   rule of the hand-written blocks: 0.34 um outer strips, 0.38 um inner strips shared by two
+   fingers, sources on the even strips. The leaf-cell devices are small, so the figures hardly
+   moved in ``signoff sim`` at tt on the working tree of 59a9d23 with the areas: trim 14,311
+   points, v_on 3.1523 V, trimmed v_off 2.7949 V (14,338 points and the same figures without),
+   ldo_ac 59.8 and 57.8 deg at 0 and 500 uA, ldo_step 1.1044 to 1.2706 V.
 
 Charging run stopped at ss_cold after the turn-on
    In the clean-clone CI run of 4e38760 both ss_cold system runs stopped at 86.39 ms with "timestep too small"
@@ -406,3 +410,19 @@ Solver tolerance and threads
    configurations keep reltol 1e-4 with one thread (a 0.2 ms piece of the trim deck gave the
    same points and node voltages to seven digits on one and on two threads), and only the trim
    and hold-release decks, which have no booster, set reltol 3e-4 after the header's options.
+
+   Looser absolute tolerances were tried next on a 0 to 0.72 ms piece of the tt trim deck at
+   reltol 3e-4 (hand runs of the deck that ``signoff sim`` wrote for the tree of 15aee6b). That
+   piece took 6,322 accepted and 5,465 rejected time points and 33.5k Newton iterations, 81% of
+   its time in loading the devices (the PSP model) and 10% in factoring. abstol 1e-10, abstol
+   1e-11, chgtol 1e-13, chgtol 3e-14, and abstol 1e-11 with chgtol 3e-14 took 4.7 to 6.9 times
+   fewer points up to the load switch's closing, and every one of them then stopped there
+   (0.6079 to 0.6096 ms) with "timestep too small", where VSW jumps from 0.15 to 3.15 V in about
+   60 ns. KLU saved about 4% (factoring 4.6 against 7.1 s for the same points), and itl4 30 or
+   vntol 1e-5 changed nothing, so the decks keep the default absolute tolerances. In the whole
+   tt trim run the points lie at the events: power-up 1.2k, the switch closing about 1.1k, the
+   nine calibration edges about 5.3k, and the switch opening after the trimmed turn-off 2.0k.
+   The last of these bears on no figure, so the trim run now ends at the trimmed COMP fall:
+   ``signoff sim signoff/boult.toml trim --corner tt --samples 0`` took 14,338 points and 113
+   CPU-s on an idle machine (16,340 with the 10 us continuation), with the same v_on 3.1523 V,
+   v_off 2.7949 V and code 0.

@@ -13,6 +13,30 @@ if {![info exists ::env(HOME)] || $::env(HOME) eq "" || ![file writable $::env(H
 }
 file mkdir [file join $::env(HOME) .xschem]
 
+# JUNCTION AREAS
+# The kit's MOS symbols write no as, ad, ps or pd, so the areas of the drawn device are added
+# here as in the hand-written blocks: 0.34 um outer strips, 0.38 um inner strips shared by two
+# fingers, sources on the even strips, each strip's perimeter taken all round.
+proc junctions {line} {
+    if {![regexp {^X\S+ \S+ \S+ \S+ \S+ sg13_(hv|lv)_(nmos|pmos) } $line] || [regexp { as=} $line]} {
+        return $line
+    }
+    if {![regexp { w=([0-9.eE+-]+)u } $line -> width] || ![regexp { ng=([0-9]+) } $line -> fingers]} {
+        error "no w=...u or ng= in '$line'"
+    }
+    set finger [expr {double($width) / $fingers}]
+    set area {0.0 0.0}
+    set perimeter {0.0 0.0}
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set length [expr {$strip == 0 || $strip == $fingers ? 0.34 : 0.38}]
+        set side [expr {$strip % 2}]
+        lset area $side [expr {[lindex $area $side] + $finger * $length}]
+        lset perimeter $side [expr {[lindex $perimeter $side] + 2.0 * ($finger + $length)}]
+    }
+    return [format "%s as=%.4gp ad=%.4gp ps=%.4gu pd=%.4gu" [string trimright $line] \
+        [lindex $area 0] [lindex $area 1] [lindex $perimeter 0] [lindex $perimeter 1]]
+}
+
 # NETLISTS
 # Named cells only, when given, so one block can be netlisted while others simulate
 if {$argc > 0} {
@@ -54,6 +78,10 @@ foreach schematic $cells {
             set line [string range $line 1 end]
         } elseif {[string trim $line] eq ".end"} {
             continue
+        }
+        if {[catch {junctions $line} line]} {
+            puts stderr "netlist: $name: $line"
+            exit 1
         }
         lappend lines $line
     }
