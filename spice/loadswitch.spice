@@ -32,16 +32,25 @@ XSD HOLD_DB DELAY VSTORE VSS slowinv
 XID HOLD_D HOLD_DB VSTORE VSS hvinv
 
 * HOLD TIMEOUT
-* A stopped clock would leave HOLD and CAL up and drain the storage node, so both are dropped
-* about 1.5 ms after HOLD rose.
+* A stopped clock would leave HOLD and CAL up and drain the storage node, so CAL is dropped
+* about 1.5 ms after HOLD rose and HOLD about 60 us later.
 XMTP TIMER PGATE BIAS_TOP VSTORE sg13_hv_pmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/48 of the reference, about 10 nA
 XMTN TIMER HOLDB_U VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reset while HOLD is low
 XCT VSS TIMER VSS VSS sg13_hv_nmos w=60u l=65u ng=1 as=20p ad=20p ps=121u pd=121u ; gate capacitor, about 17 pF once inverted
 XST EXPIREDB TIMER VSTORE VSS slowinv
 XIT EXPIRED EXPIREDB VSTORE VSS hvinv
 
+* LATE TIMEOUT
+* A copy of the release delay started by the timeout, so the comparator settles on its real
+* input before it takes the switch back. It has its own capacitor and reads only the timeout
+* and the timer bias, so it adds no loop to the release delay.
+XMLP LATE EXPIRED VSTORE VSTORE sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the capacitor charged until the timeout
+XMLN LATE NGATE VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 60 nA sink, as the release delay
+XCL VSS LATE VSS VSS sg13_hv_nmos w=24u l=24u ng=1 as=8.2p ad=8.2p ps=48.7u pd=48.7u ; gate capacitor, 2.4 pF
+XSL LATE_EXP LATE VSTORE VSS slowinv
+
 * GATED HOLD AND CAL
-XNH HOLD_HB HOLD_D EXPIRED VSTORE VSS hvnandn
+XNH HOLD_HB HOLD_D LATE_EXP VSTORE VSS hvnandn
 XIHH HOLD_H HOLD_HB VSTORE VSS hvinv
 XNC CAL_HB CAL_U EXPIRED VSTORE VSS hvnandn
 XIHC CAL_H CAL_HB VSTORE VSS hvinv
