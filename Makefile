@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all netlist ctrl main test crossings layout layout-figure flow logic noise review-load hold-release charge-record efficiency figures clean
+.PHONY: all netlist ctrl main test crossings layout layout-figure flow logic noise review-load hold-release untrimmed charge-record efficiency figures clean
 
 all: netlist ctrl layout
 
@@ -39,6 +39,9 @@ review-load: all
 
 hold-release: all
 	$(TCLSH) scripts/records.tcl hold-release
+
+untrimmed: all
+	$(TCLSH) scripts/records.tcl untrimmed
 
 charge-record: all
 	$(TCLSH) scripts/records.tcl charge-record

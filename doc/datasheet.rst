@@ -43,6 +43,11 @@ Every figure below names its source. Transistor figures come from one clean-clon
   CI 85cb1b3 round to the same digits.
 - *monitor, extracted*: ``signoff sim signoff/monitor.toml monitor_threshold`` on the drawn and
   extracted monitor, on the working tree that became commit 0d12245.
+- *record untrimmed*: ``signoff sim records/records.toml trim_untrimmed --corner
+  tt,ss_cold,ff_hot --at rstn=0`` (the command of ``make untrimmed``, run with three jobs) on the
+  tree of commit 1a90f1b, with the trim bench's RST_N source scaled by rstn as it is now. Its
+  mismatch draws are those of the CI run of 1a90f1b, whose turn-on thresholds it repeats
+  (3.1389 to 3.1750 V).
 - *model*: the Verilog-A model of the whole macro (model/boult.va) fitted at tt by the
   ``model`` bench (see Model below).
 
@@ -166,6 +171,13 @@ Electrical characteristics
      - 2.782
      - V
      - monitor, extracted
+   * - Turn-off threshold, untrimmed
+     - 1 V/ms, RST_N low, 20 seeds a corner
+     - 2.781
+     - 2.797
+     - 2.815
+     - V
+     - record untrimmed
    * - Turn-off threshold, trimmed
      - 1 V/ms, 20 seeds a corner
      - 2.784
@@ -265,8 +277,8 @@ Electrical characteristics
      - uA
      - monitor, extracted
 
-The untrimmed turn-off before trim is not yet measured by the trim bench (signoff/pending,
-trim_untrimmed), so the row above comes from the monitor alone. The extracted monitor widens
+The untrimmed turn-off over the seeds comes from ``make untrimmed``, the trim bench with RST_N
+held low so that the controller never calibrates, run outside CI. The extracted monitor widens
 the hysteresis against the schematic (turn-on 9 mV higher, turn-off 17 mV lower at tt), and the
 trim rows of CI 0d12245 were taken on the schematic. A nominal tt trim run on the extracted
 monitor gave a trimmed turn-off of 2.776 V against 2.795 V on the schematic.

@@ -55,17 +55,16 @@ from the review of the first transistor-level landing.
      - A clock that stops during calibration leaves HOLD and CAL high and drains the storage node.
        A short RST_N pulse drops HOLD and CAL together.
      - serious
-     - The loadswitch block drops HOLD and CAL about 1.5 ms after HOLD rose, and delays the fall of
-       HOLD by about 60 us after CAL on a reset; on the timeout CAL should lead too, which is not
-       built yet.
+     - The loadswitch block drops CAL about 1.5 ms after HOLD rose and HOLD about 60 us after
+       that, through a delay of its own, and on a reset delays the fall of HOLD by about 60 us
+       after CAL.
      - The listed case ``make hold-release`` (tb/hold_release.sp, outside CI; clock stopped at the
        third trial bit, or a 1 us RST_N pulse there, storage ramped by the bench), run at the
-       three corners on the working tree of commit 41a1cb6. HOLD dropped 1.13 to 1.96 ms after it
-       rose with the clock stopped, and the switch opened above 2.7 V in all six runs. Two misses
-       stand in signoff/pending: on the timeout CAL falls with HOLD, not before it, and with the
-       clock stopped at ff_hot the switch opened at once at 3.21 V instead of at the untrimmed
-       turn-off. A fix passed this case at ss_cold and ff_hot but stopped the system runs while
-       charging, and was taken out (doc/failures.rst, "CAL released with HOLD on the timeout").
+       three corners on the tree of commit 1a90f1b. With the clock stopped HOLD dropped 1.20 to
+       2.11 ms after it rose, CAL led it by 66 to 151 us, and the switch opened at 2.785 to
+       2.806 V. With the RST_N pulse the switch opened at 2.793 to 2.796 V. An earlier fix that
+       reused the reset's delay stopped the system runs while charging and was taken out
+       (doc/failures.rst, "CAL released with HOLD on the timeout").
    * - 6
      - A free-running 32.768 kHz clock over a 0.45 s system run costs about 450k time points and
        breaks the 30-minute CI.

@@ -362,6 +362,15 @@ CAL released with HOLD on the timeout
    while the storage node is too low for the gates to have defined levels; that is a guess that
    no run has tested.
 
+   The fix now in the load switch leaves the release delay alone. The timeout starts a second
+   delay of its own (a 2.4 pF gate capacitor precharged until the timeout and then discharged by
+   a 60 nA copy of the timer bias), CAL_H drops at the timeout, and HOLD_H drops when that delay
+   runs out. It reads only the timeout and the bias, so it makes no loop. With it, ``signoff sim
+   records/records.toml hold_release --corner tt,ss_cold,ff_hot --at hold_case=0,1`` (the
+   command of ``make hold-release``, on the tree of commit 1a90f1b) gave with the clock stopped
+   a CAL lead of 100.7, 150.7 and 66.1 us (tt, ss_cold, ff_hot) and a switch opening at 2.786,
+   2.785 and 2.806 V, and with the RST_N pulse a switch opening at 2.795, 2.793 and 2.796 V.
+
 Controller edges stopped the trim runs
    In the CI runs of ee56e9d and 0d12245 the ss_cold trim seeds 14 and 19 stopped with "timestep
    too small" at controller output edges (0.858 and 0.888 ms), and the project's CI of c1f35e1
@@ -426,3 +435,25 @@ Solver tolerance and threads
    ``signoff sim signoff/boult.toml trim --corner tt --samples 0`` took 14,338 points and 113
    CPU-s on an idle machine (16,340 with the 10 us continuation), with the same v_on 3.1523 V,
    v_off 2.7949 V and code 0.
+
+LDO sag and surge paths cycle at three mismatch seeds
+   In the clean-clone CI run of 1a90f1b, the first with junction areas in the leaf cells, three
+   of the 60 trim runs (tt seed 17, ss_cold seeds 14 and 17) took about 96k points against 14k
+   to 21k for the others. From the soft start on, VOUT cycles between about 1.178 and 1.219 V
+   with a period of about 5.3 us (20 uA load). The sag path trips about 12 mV below SS, and its
+   pull-down of the pass gate carries VOUT past the surge path's trip point about 16 mV above
+   SS. The surge pull-up then carries it back below the sag trip point, and the first stage,
+   biased at about 50 nA at this load, is too slow to stop the cycle. Every row was still met
+   (VOUT peak at most 1.2211 V over the trim runs). A hand run of the tt seed 17 deck to 0.85 ms
+   with the areas taken out of the LDO's leaf cells alone (same mismatch draws) did not cycle,
+   so the junction capacitance of the two paths tips these seeds over. The draws of the CI run
+   of 59a9d23 were different (the load switch had three devices fewer), and none of its 60 trim
+   runs cycled.
+
+   Two changes were tried on copies of the seeds' decks. Halving both paths' output mirrors
+   (sag 5:1 to 2:1, surge 10:1 to 5:1) stopped the cycle of tt seed 17 to 0.85 ms, but
+   ``signoff sim`` of ldo_step then missed ldo_step_floor at ss_cold (1.0388 V against
+   1.05 V). Widening both dead zones (sag pair 24:20 to 24:18 um, surge pair 36:28 to 36:26 um)
+   ran all three seeds through with 14,222 to 15,039 points and met every row of ldo_step and
+   ldo_ac at the three corners (ldo_dc was not run), but left ldo_light_step_floor 2.1 mV inside its limit (1.1781 V at ff_hot, 1.1821 V
+   before). Neither is in the design, and the cycle stays open (signoff/pending).

@@ -457,6 +457,25 @@ proc post::trim {folder} {
         vout_peak_v [measure::maximum $time $vout [lindex $time 0] [lindex $time end]]]
 }
 
+# The same bench with RST_N held low, so the controller never calibrates: the first COMP fall
+# after the turn-on is the turn-off before trim.
+proc post::trim_untrimmed {folder} {
+    set data [load $folder trim]
+    set time [measure::column $data time]
+    set vstore [measure::column $data v(vstore)]
+    set comp [measure::column $data v(comp)]
+    set ready [measure::column $data v(ready)]
+
+    if {[llength [measure::crossings $time $ready 0.6 rise]] > 0} {
+        error "READY rose, so the controller was not held in reset"
+    }
+    set t_on [measure::crossing $time $comp 1.5 rise 1]
+    set t_off [first_after [measure::crossings $time $comp 1.5 fall] $t_on "COMP fall after the turn-on"]
+    return [list \
+        v_on [measure::value_at_crossing $time $vstore $comp 1.5 rise 1] \
+        v_off_untrimmed [measure::value_at $time $vstore $t_off]]
+}
+
 proc post::hold_release {folder} {
     set data [load $folder hold_release]
     set time [measure::column $data time]
@@ -493,7 +512,7 @@ proc post::first_after {times after what} {
 
 proc post::figures {bench folder} {
     if {$bench ni {ldo_dc ldo_ac ldo_step ldo_start limiter_ac standby active trim system burst limiter
-            booster_charge booster_slow booster_stress hold_release}} {
+            booster_charge booster_slow booster_stress hold_release trim_untrimmed}} {
         error "no figures for bench $bench"
     }
     return [$bench $folder]

@@ -9,6 +9,7 @@ set records {
     review-load {review_load --corner tt --at from_ready=0,1}
     noise       {monitor_noise}
     hold-release {hold_release --corner tt,ss_cold,ff_hot --at hold_case=0,1}
+    untrimmed   {trim_untrimmed --corner tt,ss_cold,ff_hot --at rstn=0}
 }
 set name [lindex $argv 0]
 

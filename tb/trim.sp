@@ -1,5 +1,7 @@
 BOULT turn-on threshold before trim and turn-off threshold after trim
 .param vdd=3.0 vref=1.2 iload=20u
+* rstn 0 holds the controller in reset, so the switch turns off untrimmed (records/records.toml).
+.param rstn=1
 .csparam vref={vref}
 .include ../spice/boult.spice
 
@@ -21,7 +23,7 @@ VREFS REFS 0 pwl(0 0 10u {vref})
 RREF REFS VREF 10k
 VCLK CLKS 0 pulse(0 {vref} 0.4m 20n 20n 15u 30.5u)
 RCLK CLKS CLK 1k
-VRST RSTS 0 {vref}
+VRST RSTS 0 {vref * rstn}
 RRST RSTS RST_N 10k
 
 * BLOCKS

@@ -122,6 +122,29 @@ test trim-pass-6 {no READY fails} -body {
     post::figures trim [trim_case unready $one_pass {0 0 2.6e-3 0}]
 } -returnCodes error -match glob -result {no rise crossing 1 of 0.6*}
 
+# post::trim_untrimmed on the same bench with RST_N held low: no calibration toggles, no READY,
+# and the turn-off at 2.47 ms (2.83 V on the fall).
+set untrimmed {0 0 0.6e-3 0 0.601e-3 3.2 2.47e-3 3.2 2.471e-3 0 2.6e-3 0}
+set never_ready {0 0 2.6e-3 0}
+
+test trim-untrimmed-1 {turn-on at the COMP rise, turn-off at the next fall} -body {
+    set figures [post::figures trim_untrimmed [trim_case held $untrimmed $never_ready]]
+    list [near [dict get $figures v_on] 3.15 1e-3] [near [dict get $figures v_off_untrimmed] 2.8295 1e-3] \
+        [dict exists $figures v_off]
+} -result {ok ok 0}
+
+test trim-untrimmed-2 {a READY that rises fails} -body {
+    post::figures trim_untrimmed [trim_case released $untrimmed $ready_at_1_3]
+} -returnCodes error -result {READY rose, so the controller was not held in reset}
+
+test trim-untrimmed-3 {no COMP fall after the turn-on fails} -body {
+    post::figures trim_untrimmed [trim_case stuck {0 0 0.6e-3 0 0.601e-3 3.2 2.6e-3 3.2} $never_ready]
+} -returnCodes error -result {no COMP fall after the turn-on}
+
+test trim-untrimmed-4 {a missing record fails} -body {
+    post::figures trim_untrimmed [file join $scratch nothing]
+} -returnCodes error -match glob -result *
+
 # post::hold_release on the review case 5 bench: the storage node held at 3.21 V, HOLD rising at
 # 0.5 ms, the bench latch passing 0.2 V at 0.8 ms, and the fall at 1 V/ms from 2.4 ms that
 # reaches 2.79 V at 2.82 ms.

@@ -65,7 +65,7 @@ From a fresh clone:
 | `make logic` | runs the controller's self-checking testbench and its Icarus reset test |
 | `make flow` | takes the controller through the stock OpenROAD flow (flow/flow.tcl) and prints routing violations and slack at the slow and fast corners |
 | `make crossings` | runs each block's shortest bench at the specification's range crossings, outside CI, and writes doc/crossings.rst |
-| `make noise`, `make review-load`, `make hold-release` | records outside CI: the comparator's noise estimate, and the design review's 300 uA load case and hold-release case |
+| `make noise`, `make review-load`, `make hold-release`, `make untrimmed` | records outside CI: the comparator's noise estimate, the design review's 300 uA load case and hold-release case, and the turn-off before trim over 20 seeds at each corner (the trim bench with RST_N held low) |
 | `make figures RUN=build/signoff/boult` | redraws the datasheet's transistor plots from the run folders of one signoff run (needs gnuplot, Debian's gnuplot-nox) |
 
 ## Results
