@@ -33,10 +33,13 @@ the CI runs named after them were run on those commits' trees.
 Every figure below names its source. Transistor figures come from one clean-clone CI run
 (``.ci/run`` on 8 cores with an empty HOME) unless a row says otherwise:
 
+- *CI f3444a9*: the clean-clone CI run of commit f3444a9 (started 01:27 UTC on 2026-12-25),
+  read from its run folders. Its circuits carry the leaf cells' junction areas and the load
+  switch's late timeout. It gives the trim rows and the calibration time. Its mismatch draws
+  differ from those of the earlier runs, since the load switch gained three devices. The
+  plots below were drawn from it.
 - *CI 85cb1b3*: the clean-clone CI run of commit 85cb1b3 (started 14:52 UTC on 2026-12-24),
-  read from its run folders. It gives the trim rows, from the first CI run here in which all 60
-  trim seeds ran through (the controller's edges were rounded, doc/failures.rst), and the
-  calibration time.
+  read from its run folders, the first CI run here in which all 60 trim seeds ran through.
 - *CI 0d12245*: the clean-clone CI run of commit 0d12245, read from its run folders. Every
   block is the schematic there, and the monitor has lost its estimated wire loads. Of the rows
   still taken from it, the charging, node-floor and output-error figures of the system runs of
@@ -152,11 +155,11 @@ Electrical characteristics
      - Source
    * - Turn-on threshold, untrimmed
      - 0.2 V/ms, 20 seeds a corner
-     - 3.134
-     - 3.152
-     - 3.165
+     - 3.139
+     - 3.155
+     - 3.175
      - V
-     - CI 85cb1b3
+     - CI f3444a9
    * - Turn-on threshold, untrimmed
      - 0.2 V/ms, nominal
      - 3.158
@@ -180,25 +183,25 @@ Electrical characteristics
      - record untrimmed
    * - Turn-off threshold, trimmed
      - 1 V/ms, 20 seeds a corner
-     - 2.784
-     - 2.795
-     - 2.805
+     - 2.785
+     - 2.796
+     - 2.807
      - V
-     - CI 85cb1b3
+     - CI f3444a9
    * - Trim code reached
      - 20 seeds a corner
-     - -4
+     - -3
      -
-     - +4
+     - +7
      - LSB
-     - CI 85cb1b3
+     - CI f3444a9
    * - Calibration time, crossing to READY with VOUT in 2%
      - 20 uA load
-     - 0.708
-     - 0.738
-     - 0.765
+     - 0.704
+     - 0.735
+     - 0.763
      - ms
-     - CI 85cb1b3
+     - CI f3444a9
    * - Generator cycles from 0 V to 3.3 V
      - 1.2 V, 100 Hz, no load
      - 6
@@ -431,7 +434,7 @@ Curves
 ------
 
 Each plot is drawn by ``tclsh scripts/figures.tcl FOLDER`` from the run folders of one signoff
-run (here the CI run of 85cb1b3, whose model run also gives the model plot), with gnuplot.
+run (here the CI run of f3444a9, whose model run also gives the model plot), with gnuplot.
 
 .. figure:: fig/charging.png
 
@@ -449,7 +452,7 @@ run (here the CI run of 85cb1b3, whose model run also gives the model plot), wit
 .. figure:: fig/model_vs_transistors.png
 
    Storage node from 0 V to the turn-on crossing at tt, the model against the transistors
-   (``tclsh scripts/figures.tcl``, from the model run of the CI run of 85cb1b3).
+   (``tclsh scripts/figures.tcl``, from the model run of the CI run of f3444a9).
 
 .. figure:: fig/model_charge.png
 

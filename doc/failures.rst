@@ -370,6 +370,8 @@ CAL released with HOLD on the timeout
    command of ``make hold-release``, on the tree of commit 1a90f1b) gave with the clock stopped
    a CAL lead of 100.7, 150.7 and 66.1 us (tt, ss_cold, ff_hot) and a switch opening at 2.786,
    2.785 and 2.806 V, and with the RST_N pulse a switch opening at 2.795, 2.793 and 2.796 V.
+   Every system and burst run finished with it in the clean-clone CI runs of 1a90f1b and
+   f3444a9.
 
 Controller edges stopped the trim runs
    In the CI runs of ee56e9d and 0d12245 the ss_cold trim seeds 14 and 19 stopped with "timestep
@@ -448,7 +450,8 @@ LDO sag and surge paths cycle at three mismatch seeds
    with the areas taken out of the LDO's leaf cells alone (same mismatch draws) did not cycle,
    so the junction capacitance of the two paths tips these seeds over. The draws of the CI run
    of 59a9d23 were different (the load switch had three devices fewer), and none of its 60 trim
-   runs cycled.
+   runs cycled. The clean-clone CI run of f3444a9 showed the same three seeds, which took 48 of
+   its 390 CPU-minutes.
 
    Two changes were tried on copies of the seeds' decks. Halving both paths' output mirrors
    (sag 5:1 to 2:1, surge 10:1 to 5:1) stopped the cycle of tt seed 17 to 0.85 ms, but

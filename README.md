@@ -70,31 +70,24 @@ From a fresh clone:
 
 ## Results
 
-Commits 41a1cb6, 0d12245, c1f35e1, 85cb1b3 and c15c032, named in these documents, were made by
-an earlier session whose commits did not land in this history; their changes arrived together
-in commit 33f18f1. The CI runs named after them were run on those commits' trees. Since then
-every ngspice run uses one thread, and the trim bench takes reltol 3e-4 in place of 1e-4
-(doc/failures.rst, "Solver tolerance and threads"); in the clean-clone CI run of 9f53915 the tt
-and ff_hot system runs gave the same points and figures as in that of 85cb1b3, and the trim
-figures below are still those of 85cb1b3 at reltol 1e-4.
-
-Every figure below comes from the clean-clone CI run of commit 85cb1b3 (`.ci/run` on 8 cores,
-empty HOME, CI=true, started 14:52 UTC on 2026-12-24), which passed: boult SIGNOFF PASS (33 of 33 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 160 of 160. All 60 trim seeds ran
-through in it, so the three trim rows are judged on every seed. The whole-macro rows are on
-the schematic, and monitor_turn_on is on the extracted monitor. Rows that miss or are not
-measured stand in signoff/pending.
+Every figure below comes from the clean-clone CI run of commit f3444a9 (`.ci/run` on 8 cores,
+empty HOME, CI=true, started 01:27 UTC on 2026-12-25), which passed: boult SIGNOFF PASS (33 of
+33 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 164 of 164. All 60 trim seeds ran
+through in it. The whole-macro rows are on the schematic, with the leaf cells' junction areas,
+and monitor_turn_on is on the extracted monitor. Rows that miss or are not measured stand in
+signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1863 V) | | | burst |
 | function, VOUT error after READY | at most 3% | 0.197% | 0.219% | 0.209% | system (20 uA) |
-| calibration_time | at most 1 ms | 0.738 ms | 0.765 ms | 0.708 ms | system (20 uA) |
+| calibration_time | at most 1 ms | 0.735 ms | 0.763 ms | 0.704 ms | system (20 uA) |
 | vout_peak_system (project) | at most 1.32 V | 1.2024 V | 1.2026 V | 1.2025 V | system (20 uA) |
 | charge_40_cycles | at most 40 | 7 | 10 | 6 | system (no load) |
 | node_floor_charging | at least -0.3 V | -0.163 V | -0.252 V | -0.151 V | system (no load) |
-| turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.134 to 3.164 V | 3.135 to 3.165 V | 3.134 to 3.162 V | trim |
-| turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.786 to 2.803 V | 2.784 to 2.801 V | 2.786 to 2.805 V | trim |
-| vout_peak_trim (project), 20 seeds | at most 1.32 V | 1.2048 V | 1.2048 V | 1.2043 V | trim |
+| turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.140 to 3.174 V | 3.140 to 3.175 V | 3.139 to 3.172 V | trim |
+| turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.787 to 2.805 V | 2.785 to 2.804 V | 2.786 to 2.807 V | trim |
+| vout_peak_trim (project), 20 seeds | at most 1.32 V | 1.2198 V | 1.2211 V | 1.2034 V | trim |
 | monitor_turn_on, extracted | 3.0 to 3.3 V | 3.161 V | 3.163 V | 3.158 V | monitor_threshold (signoff/monitor.toml) |
 | limiter_high | at most 3.6 V | 3.510 V | 3.511 V | 3.510 V | limiter |
 | limiter_low | at least 3.4 V | 3.463 V | 3.465 V | 3.460 V | limiter |
@@ -105,25 +98,32 @@ measured stand in signoff/pending.
 | ldo_regulation, 2.7 to 3.6 V, 0 and 500 uA | 1.164 to 1.236 V | 1.2001 to 1.2002 V | 1.2001 to 1.2002 V | 1.1997 to 1.2002 V | ldo_dc |
 | ldo_phase_margin, 0 / 500 uA | at least 45 deg | 59.8 / 57.8 deg | 64.5 / 60.5 deg | 52.8 / 54.8 deg | ldo_ac |
 | ldo_phase_margin_light, 5 / 200 uA (project) | at least 45 deg | 63.9 / 61.1 deg | 68.0 / 63.6 deg | 57.8 / 58.0 deg | ldo_ac |
-| ldo_light_step, 0 to 12 uA (project) | 1.176 to 1.224 V | 1.1832 to 1.2182 V | 1.1821 to 1.2187 V | 1.1835 to 1.2186 V | ldo_step |
-| ldo_ramp, 200 uA over 100 us (project) | 1.176 to 1.224 V | 1.1860 to 1.2079 V | 1.1853 to 1.2062 V | 1.1859 to 1.2089 V | ldo_step |
-| ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1044 / 1.2706 V | 1.0874 / 1.2808 V | 1.1164 / 1.2700 V | ldo_step |
+| ldo_light_step, 0 to 12 uA (project) | 1.176 to 1.224 V | 1.1833 to 1.2182 V | 1.1821 to 1.2187 V | 1.1835 to 1.2186 V | ldo_step |
+| ldo_ramp, 200 uA over 100 us (project) | 1.176 to 1.224 V | 1.1860 to 1.2078 V | 1.1853 to 1.2062 V | 1.1859 to 1.2089 V | ldo_step |
+| ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1044 / 1.2706 V | 1.0874 / 1.2809 V | 1.1164 / 1.2700 V | ldo_step |
 | standby_current | at most 1.5 uA | 0.632 uA | | | standby |
 | active_quiescent (stretch) | at most 15 uA | 6.89 uA | | | active |
 | model_agreement, time from 0 V to turn-on | at most 10% | 0.89% (60.72 ms model, 61.26 ms transistors) | | | model |
-| efficiency (stretch), on the model | at least 20% | 19.92% (missed) | | | model |
+| efficiency (stretch), on the model | at least 20% | 19.93% (missed) | | | model |
 | logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown outputs | | | logic |
 | flow_routing | 0 | 0 violations | | | flow |
 | flow setup / hold slack, slow corner | at least 0 ns | 24,413 / 0.368 ns | | | flow |
 | flow setup / hold slack, fast corner | at least 0 ns | 24,414 / 0.098 ns | | | flow |
 
-In the same run the loaded tt system run took 91,355 accepted time points (the plan's budget
-is 60k), the unloaded one 76,702, the loaded ss_cold run 116,752, the burst run 109,573, and a
-tt trim run 27,337 to 32,362 (budget 10k). The model bench took under 20 minutes (its run folder was made at 16:40 UTC, and the whole run
-ended at 17:02 after the faults and the monitor sign-off). The whole run took 7,681 s on 8 cores and 951 CPU-minutes
-(56,485 s user and 281 s system, as `.ci/run` printed), far over the 200 it must fit and over 120
-minutes of wall time on this machine. signoff starts the runs in the order of the rows (the
-locked ones first), not of the benches, so the limiter and model runs start after the trim runs.
+In the same run the loaded tt system run took 91,453 accepted time points (the plan's budget
+is 60k), the unloaded one 76,808, the loaded ss_cold run 116,914 and the burst run 109,716. A
+trim run took 14k to 21k points (budget 10k), except three seeds whose LDO cycled (about 96k,
+signoff/pending, ldo_relay_cycle). The whole run took 3,191 s on 8 cores and 390
+CPU-minutes (23,284 s user and 116 s system, as `.ci/run` printed), over the 200 it must
+fit. The trim runs took about 185 of them, 48 in the three seeds whose LDO cycled. The clean-clone CI run of 59a9d23, the same circuits without the junction areas and the
+load switch's late timeout, took 2,956 s and 343 CPU-minutes alone on the machine. signoff starts
+the runs in the order of the rows (the locked ones first), so the limiter and model runs start
+after the trim runs.
+
+The design review's hold-release case (`make hold-release`, outside CI) and the turn-off before
+trim (`make untrimmed`, outside CI) are recorded in doc/design_review.rst and doc/datasheet.rst.
+Earlier runs named in the documents (41a1cb6, 0d12245, c1f35e1, 85cb1b3 and c15c032) were made
+on the trees of an earlier session's commits, whose changes arrived together in commit 33f18f1.
 
 ## Planted faults
 
@@ -137,7 +137,7 @@ each must turn a passing check into a failing one.
 | monitor divider tap drawn on the 20th bottom unit | divider_tap.patch (layout) | lvs, in signoff/monitor.toml | `signoff run signoff/monitor.toml`: fault caught by LVS |
 | controller trial bit never cleared | logic_trial_bit.patch | logic_bench | the testbench reported 1 failure (trim_code: the search ended away from the best code) |
 
-The CI runs of 0d12245 and 85cb1b3 each caught all four: faults 3 of 3 in signoff/boult.toml and 1 of 1 in
+The CI run of f3444a9 caught all four: faults 3 of 3 in signoff/boult.toml and 1 of 1 in
 signoff/monitor.toml.
 
 ## Controller sequence
@@ -169,12 +169,15 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
   device retries from the diverged iterate (see doc/failures.rst). Backward Euler at trtol 1
   costs two to five times the points, so the system, burst and trim runs exceed the plan's
   point budgets.
+- The kit's MOS symbols write no junction areas, so scripts/netlist.tcl adds as, ad, ps and pd
+  to every transistor of the xschem leaf cells by the rule of the hand-written blocks (0.34 um
+  outer strips, 0.38 um inner strips shared by two fingers).
 - CLK starts only when SW_ON rises, the system bench stops it at READY (the controller changes
   no output after READY), and every bench prints its accepted time points. The unloaded
   system run ends at the 3.3 V crossing, and the loaded one 20 ms after READY.
 - The trim bench powers up from 0 V with uic, settles at 3.05 V, rises at 0.2 V/ms to 3.25 V
   through the turn-on, holds while the controller calibrates and falls at 1 V/ms through the
-  trimmed turn-off. Its clock starts at 0.4 ms, just before the earliest turn-on, because starting
+  trimmed turn-off, where the run ends. Its clock starts at 0.4 ms, just before the earliest turn-on, because starting
   it at the turn-on with alter and resume crashed ngspice in most ss_cold runs.
 - The limiter bench powers up with uic and precharges the storage capacitor to 3.45 V through a
   bench switch that opens at 100 us, since its operating point does not converge. The held level
