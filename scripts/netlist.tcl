@@ -18,8 +18,11 @@ file mkdir [file join $::env(HOME) .xschem]
 # here as in the hand-written blocks: 0.34 um outer strips, 0.38 um inner strips shared by two
 # fingers, sources on the even strips, each strip's perimeter taken all round.
 proc junctions {line} {
-    if {![regexp {^X\S+ \S+ \S+ \S+ \S+ sg13_(hv|lv)_(nmos|pmos) } $line] || [regexp { as=} $line]} {
+    if {![regexp {\msg13_\S*mos\M} $line] || [regexp { as=} $line]} {
         return $line
+    }
+    if {![regexp {^X\S+ \S+ \S+ \S+ \S+ sg13_(hv|lv)_(nmos|pmos) } $line]} {
+        error "no junction rule for '$line'"
     }
     if {![regexp { w=([0-9.eE+-]+)u } $line -> width] || ![regexp { ng=([0-9]+) } $line -> fingers]} {
         error "no w=...u or ng= in '$line'"

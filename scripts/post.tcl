@@ -428,13 +428,14 @@ proc post::subcircuits {path} {
 # The first pass turns on and off untrimmed. READY rises during the second pass, and the first
 # fall of COMP after it is the trimmed turn-off. COMP toggles during calibration itself, so
 # falls before READY are never taken as a turn-off.
+proc post::trim_columns {data} {
+    return [lmap name {time v(vstore) v(comp) v(ready)} {measure::column $data $name}]
+}
+
 proc post::trim {folder} {
     set data [load $folder trim]
-    set time [measure::column $data time]
-    set vstore [measure::column $data v(vstore)]
-    set comp [measure::column $data v(comp)]
+    lassign [trim_columns $data] time vstore comp ready
     set vout [measure::column $data v(vout)]
-    set ready [measure::column $data v(ready)]
 
     # One pass: the first COMP rise is the untrimmed turn-on, and the first COMP fall after READY
     # the trimmed turn-off (COMP toggles while the controller calibrates).
@@ -460,11 +461,7 @@ proc post::trim {folder} {
 # The same bench with RST_N held low, so the controller never calibrates: the first COMP fall
 # after the turn-on is the turn-off before trim.
 proc post::trim_untrimmed {folder} {
-    set data [load $folder trim]
-    set time [measure::column $data time]
-    set vstore [measure::column $data v(vstore)]
-    set comp [measure::column $data v(comp)]
-    set ready [measure::column $data v(ready)]
+    lassign [trim_columns [load $folder trim]] time vstore comp ready
 
     if {[llength [measure::crossings $time $ready 0.6 rise]] > 0} {
         error "READY rose, so the controller was not held in reset"
@@ -472,7 +469,7 @@ proc post::trim_untrimmed {folder} {
     set t_on [measure::crossing $time $comp 1.5 rise 1]
     set t_off [first_after [measure::crossings $time $comp 1.5 fall] $t_on "COMP fall after the turn-on"]
     return [list \
-        v_on [measure::value_at_crossing $time $vstore $comp 1.5 rise 1] \
+        v_on [measure::value_at $time $vstore $t_on] \
         v_off_untrimmed [measure::value_at $time $vstore $t_off]]
 }
 

@@ -143,7 +143,7 @@ test trim-untrimmed-3 {no COMP fall after the turn-on fails} -body {
 
 test trim-untrimmed-4 {a missing record fails} -body {
     post::figures trim_untrimmed [file join $scratch nothing]
-} -returnCodes error -match glob -result *
+} -returnCodes error -match glob -result {cannot read *nothing*trim.txt*}
 
 # post::hold_release on the review case 5 bench: the storage node held at 3.21 V, HOLD rising at
 # 0.5 ms, the bench latch passing 0.2 V at 0.8 ms, and the fall at 1 V/ms from 2.4 ms that
