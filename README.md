@@ -115,7 +115,9 @@ is 60k), the unloaded one 76,808, the loaded ss_cold run 116,914 and the burst r
 trim run took 14k to 21k points (budget 10k), except three seeds whose LDO cycled (about 96k,
 signoff/pending, ldo_relay_cycle). The whole run took 3,191 s on 8 cores and 390
 CPU-minutes (23,284 s user and 116 s system, as `.ci/run` printed), over the 200 it must
-fit. The trim runs took about 185 of them, 48 in the three seeds whose LDO cycled. The clean-clone CI run of 59a9d23, the same circuits without the junction areas and the
+fit. The trim runs took about 185 of them, 48 in the three seeds whose LDO cycled. The
+clean-clone CI run of 87e965a (a review of the trim posts and the netlister, started 02:32 UTC)
+passed with the same figures in 3,348 s and 409 CPU-minutes (24,397 s user and 121 s system). The clean-clone CI run of 59a9d23, the same circuits without the junction areas and the
 load switch's late timeout, took 2,956 s and 343 CPU-minutes alone on the machine. signoff starts
 the runs in the order of the rows (the locked ones first), so the limiter and model runs start
 after the trim runs.
