@@ -154,7 +154,10 @@ from the review of the first transistor-level landing.
      - At no load only the pass device answers a step through the Miller capacitor, so a 12 uA step
        falls about 30 mV in 3 us.
      - serious
-     - Sag and surge comparators, off at rest, act about 9 mV off the reference.
+     - Sag and surge comparators, off at rest, act about 9 mV off the reference. Rate feedback
+       from FB into each comparator's mirror damps the kick so that the two paths cannot trade
+       kicks at light load (doc/failures.rst, "LDO sag and surge paths cycle at three mismatch
+       seeds").
      - Project rows ``ldo_light_step_floor``, ``ldo_light_step_peak``, ``ldo_ramp_floor`` and
        ``ldo_ramp_peak``, and row ``function_typical``.
    * - 20

@@ -215,6 +215,14 @@ XSPICE devices held every step down
    xtrtol 3, bridge edges 2 ns                             stops at 0.858 ms
    ======================================================  ===========  ========  ==================
 
+   A later try, on the working tree after 995a1c6 with the monitor's DAC switches merged, set
+   ``trtol=3 xtrtol=3`` in the configuration's options (each alone left the tt trim run at the
+   same 14.6k points; ngspice takes the smaller of the two for the whole circuit). The nominal
+   tt trim run took 9,074 points against 14,622 and gave the same v_on and v_off (3.1523 and
+   2.795 V), but in ``signoff sim signoff/boult.toml trim --corner tt`` two of the first ten
+   mismatch seeds stopped with "Timestep too small": sample 4 at 2.498 ms (the trimmed
+   turn-off) and sample 6 at 0.717 ms, so the configuration stays at trtol 1.
+
    Over the tt mismatch seeds at xtrtol 7 (20 ns edges, 5 us steps), 5 of the first 18 stopped
    with a NaN at the trimmed turn-off, near 2.507 ms, so the trim bench stays at trtol 1. The
    benches that hold the booster stay at trtol 1 too: at xtrtol 7 the tt system
@@ -459,4 +467,31 @@ LDO sag and surge paths cycle at three mismatch seeds
    1.05 V). Widening both dead zones (sag pair 24:20 to 24:18 um, surge pair 36:28 to 36:26 um)
    ran all three seeds through with 14,222 to 15,039 points and met every row of ldo_step and
    ldo_ac at the three corners (ldo_dc was not run), but left ldo_light_step_floor 2.1 mV inside its limit (1.1781 V at ff_hot, 1.1821 V
-   before). Neither is in the design, and the cycle stays open (signoff/pending).
+   before). Neither went into the design.
+
+   The fix is rate feedback: a 6 pF capacitor from FB into each path's reference-side mirror
+   diode (spice/ldo.spice, "RATE FEEDBACK"), which takes drive away from a path while VOUT
+   moves back toward SS and adds none at rest. With the monitor's DAC switches merged (the
+   working tree after 995a1c6) the mismatch draws changed. Before the fix, ``signoff sim
+   signoff/boult.toml trim`` on that tree ran all 20 tt seeds through with 14.6k to 20.5k
+   points, and 19 of the 20 ss_cold seeds with 14.6k to 18.0k points; ss_cold seed 7 was
+   stopped by the bench's 20-minute limit on a machine running about ten decks at once. A hand
+   run of that seed's deck with only the rate-feedback capacitors taken out (the LDO comes after
+   the monitor and the load switch in the deck, so their mismatch draws are the same) cycled:
+   VOUT between 1.1842 and 1.2196 V from 0.6 ms to 2.4 ms, 85,811 points, about 14.5 minutes.
+
+   The fix was first judged on a probe: the LDO alone at 20 uA and 1 nF, nominal devices, with
+   offset sources in series with the sag and surge inputs that move both trip points toward SS
+   (hand ngspice runs, 600 us each). Without rate feedback, 4 mV a side cycled between 1.1877
+   and 1.2151 V (57,389 points) and 6 mV a side between 1.1876 and 1.2173 V (60,522 points).
+   With it, 4, 6 and 8 mV a side at tt and 6 mV a side at ss 0 C and ff 70 C held VOUT within
+   1.1996 to 1.2001 V from 300 us on, with 13.5k to 14.1k points. ``signoff sim`` of ldo_step at
+   the three corners with the fix: step floor 1.1004 V (1.0874 before), step peak 1.2781 V
+   (1.2809), light step 1.1838 to 1.2189 V (1.1821 to 1.2187), ramp 1.1868 to 1.2045 V (1.1853
+   to 1.2089), worst corner each; ldo_ac gave the same phase margins as before to 0.1 deg, and
+   ldo_dc gave 1.1997 to 1.2002 V at the three corners. With the fix, ``signoff sim
+   signoff/boult.toml trim`` ran all 60 seeds through, with 13.7k to 16.1k points at tt, 13.5k
+   to 17.3k at ss_cold and 13.3k to 15.2k at ff_hot, and ss_cold seed 7 took 14,988. Over the tt
+   seeds the ranges of v_on, the trimmed v_off and the VOUT peak had the same ends to 0.1 mV as
+   before the fix (3.1396 to 3.1735 V, 2.7866 to 2.8053 V, 1.1994 to 1.2049 V); the runs of
+   single seeds before the fix were not kept, so they were not compared seed by seed.

@@ -267,15 +267,20 @@ for {set r 0} {$r < $dac_rows} {incr r} {
         set group $dac_group($r,$c)
         set k [incr used($group)]
         if {$group eq "REF"} {
-            set unit XREF$k
+            set unit XMR$k
+            set switch XMSR_$k
+            set mid MID_REF
             set out VBN
         } else {
-            set unit XD[string range $group 1 end]_$k
+            set bit [string range $group 1 end]
+            set unit XMD${bit}_$k
+            set switch XMS${bit}_$k
+            set mid MID_$bit
             set out SUM
         }
         set en [dict get $enable $group]
-        lappend row [list mos ${unit}_XMI sg13_hv_nmos 2 8 [list $unit.MID VBN VSS VSS]]
-        lappend row [list mos ${unit}_XMS sg13_hv_nmos 0.5 0.5 [list $out $en $unit.MID VSS]]
+        lappend row [list mos $unit sg13_hv_nmos 2 8 [list $mid VBN VSS VSS]]
+        lappend row [list mos $switch sg13_hv_nmos 0.5 0.5 [list $out $en $mid VSS]]
     }
     lappend row [list mos dac_right_dummy_$r sg13_hv_nmos 2 8 {VSS VSS VSS VSS}]
     set dac_row($r) $row

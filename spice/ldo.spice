@@ -34,7 +34,20 @@ Xw3 SS VSS cparasitic c=5f ; reference route to three amplifiers
 * pairs, about 1.4 and 0.9 mV sigma of offset, and the first stage's offset is about 1.4 mV.
 XB VSW VREF NB PB VSS ldo_bias
 XA VSW FB SS NB GATE VSS ldo_ota
-XD VSW FB SS PB GATE VSS ldo_sag
-XU VSW FB SS NB GATE VSS ldo_surge
+XD VSW FB SS PB GATE VSS SAG_SENSE ldo_sag
+XU VSW FB SS NB GATE VSS SURGE_SENSE ldo_surge
+
+* RATE FEEDBACK
+* At light load the loop through either transient path is close to a double integrator (path
+* current into the gate, pass current into 1 nF). Undamped, a kick runs on until VOUT passes
+* the other path's trip point, and the two paths can trade kicks for as long as the load stays
+* light (doc/failures.rst). A capacitor from FB into each path's reference-side mirror diode
+* subtracts the rate of rise of FB from the sag drive and adds it to the surge drive, so each
+* kick ends early and a fast fall or rise of VOUT starts its path sooner; at rest it carries
+* no current.
+XCD SAG_SENSE FB cap_cmim w=63.2u l=63.2u ; 6 pF, about 0.12 uA of the 0.4 uA sag tail at 20 mV/us
+XCU SURGE_SENSE FB cap_cmim w=63.2u l=63.2u ; 6 pF, the same rate gain into the 0.3 uA surge tail
+Xw4 SAG_SENSE VSS cparasitic c=5f ; route to the sag path
+Xw5 SURGE_SENSE VSS cparasitic c=5f ; route to the surge path
 
 .ends

@@ -1,6 +1,5 @@
 .include ../build/xschem/monitor_comp.spice
 .include ../build/xschem/monitor_bias.spice
-.include ../build/xschem/monitor_dac_unit.spice
 
 .subckt monitor VSTORE VREF CAL_H TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP VSS
 
@@ -99,66 +98,74 @@ XMDN TRIMN TRIM_S SUM VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u
 * TRIM REFERENCE
 * 24 units share one 25 nA bias unit, so a unit sinks about 1 nA. The switch gate sits
 * on VREF, the same 1.2 V that a set trim bit applies.
-XREF1 VREF VBN VBN VSS monitor_dac_unit
-XREF2 VREF VBN VBN VSS monitor_dac_unit
-XREF3 VREF VBN VBN VSS monitor_dac_unit
-XREF4 VREF VBN VBN VSS monitor_dac_unit
-XREF5 VREF VBN VBN VSS monitor_dac_unit
-XREF6 VREF VBN VBN VSS monitor_dac_unit
-XREF7 VREF VBN VBN VSS monitor_dac_unit
-XREF8 VREF VBN VBN VSS monitor_dac_unit
-XREF9 VREF VBN VBN VSS monitor_dac_unit
-XREF10 VREF VBN VBN VSS monitor_dac_unit
-XREF11 VREF VBN VBN VSS monitor_dac_unit
-XREF12 VREF VBN VBN VSS monitor_dac_unit
-XREF13 VREF VBN VBN VSS monitor_dac_unit
-XREF14 VREF VBN VBN VSS monitor_dac_unit
-XREF15 VREF VBN VBN VSS monitor_dac_unit
-XREF16 VREF VBN VBN VSS monitor_dac_unit
-XREF17 VREF VBN VBN VSS monitor_dac_unit
-XREF18 VREF VBN VBN VSS monitor_dac_unit
-XREF19 VREF VBN VBN VSS monitor_dac_unit
-XREF20 VREF VBN VBN VSS monitor_dac_unit
-XREF21 VREF VBN VBN VSS monitor_dac_unit
-XREF22 VREF VBN VBN VSS monitor_dac_unit
-XREF23 VREF VBN VBN VSS monitor_dac_unit
-XREF24 VREF VBN VBN VSS monitor_dac_unit
+* Each unit source is its own instance, so it draws its own mismatch. A group's switches are
+* drawn one a unit and are one device here, since in triode at 1 nA their mismatch does not
+* reach the current.
+XMSR VBN VREF MID_REF VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=24 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, in triode at 1 nA
+XMR1 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 16 um2, about 5% current mismatch
+XMR2 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR3 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR4 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR5 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR6 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR7 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR8 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR9 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR10 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR11 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR12 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR13 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR14 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR15 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR16 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR17 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR18 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR19 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR20 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR21 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR22 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR23 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMR24 MID_REF VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * TRIM BITS
-XD0_1 TRIM_0 VBN SUM VSS monitor_dac_unit
+XMS0 SUM TRIM_0 MID_0 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD0_1 MID_0 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XD1_1 TRIM_1 VBN SUM VSS monitor_dac_unit
-XD1_2 TRIM_1 VBN SUM VSS monitor_dac_unit
+XMS1 SUM TRIM_1 MID_1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD1_1 MID_1 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD1_2 MID_1 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XD2_1 TRIM_2 VBN SUM VSS monitor_dac_unit
-XD2_2 TRIM_2 VBN SUM VSS monitor_dac_unit
-XD2_3 TRIM_2 VBN SUM VSS monitor_dac_unit
-XD2_4 TRIM_2 VBN SUM VSS monitor_dac_unit
+XMS2 SUM TRIM_2 MID_2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD2_1 MID_2 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD2_2 MID_2 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD2_3 MID_2 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD2_4 MID_2 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XD3_1 TRIM_3 VBN SUM VSS monitor_dac_unit
-XD3_2 TRIM_3 VBN SUM VSS monitor_dac_unit
-XD3_3 TRIM_3 VBN SUM VSS monitor_dac_unit
-XD3_4 TRIM_3 VBN SUM VSS monitor_dac_unit
-XD3_5 TRIM_3 VBN SUM VSS monitor_dac_unit
-XD3_6 TRIM_3 VBN SUM VSS monitor_dac_unit
-XD3_7 TRIM_3 VBN SUM VSS monitor_dac_unit
-XD3_8 TRIM_3 VBN SUM VSS monitor_dac_unit
+XMS3 SUM TRIM_3 MID_3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD3_1 MID_3 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD3_2 MID_3 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD3_3 MID_3 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD3_4 MID_3 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD3_5 MID_3 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD3_6 MID_3 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD3_7 MID_3 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD3_8 MID_3 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XD4_1 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_2 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_3 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_4 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_5 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_6 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_7 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_8 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_9 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_10 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_11 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_12 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_13 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_14 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_15 TRIM_4 VBN SUM VSS monitor_dac_unit
-XD4_16 TRIM_4 VBN SUM VSS monitor_dac_unit
-
+XMS4 SUM TRIM_4 MID_4 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD4_1 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_2 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_3 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_4 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_5 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_6 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_7 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_8 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_9 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_10 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_11 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_12 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_13 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_14 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_15 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD4_16 MID_4 VBN VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends

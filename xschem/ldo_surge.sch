@@ -10,6 +10,7 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=REF}
 C {ipin.sym} -300 -80 0 0 {name=p4 lab=NBIAS}
 C {opin.sym} -300 -40 0 0 {name=p5 lab=GATE}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -300 40 0 0 {name=p7 lab=SENSE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=36u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=SENSE}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=REF}

@@ -30,7 +30,7 @@ the controller co-simulated in Icarus through ngspice's d_cosim.
 | limiter | spice/limiter.spice, xschem/limiter_ota.sch | rhigh divider, OTA against VREF, sg13_hv NMOS shunt |
 | monitor | spice/monitor.spice, xschem/monitor_*.sch | 63-unit rhigh divider with a switched hysteresis segment, CAL input mux, two-stage comparator, sign-magnitude trim DAC, bias from VREF |
 | loadswitch | spice/loadswitch.spice, xschem/loadswitch_*.sch | PMOS switch and driver, HOLD and CAL up-shifters with the HOLD timeout and CAL-before-HOLD release, COMP down-shifter, power-on reset referred to VREF |
-| ldo | spice/ldo.spice, xschem/ldo_*.sch | two-stage Miller LDO with a held-off sg13_hv pass device, RC soft start, load-step paths, rppd bleed |
+| ldo | spice/ldo.spice, xschem/ldo_*.sch | two-stage Miller LDO with a held-off sg13_hv pass device, RC soft start, load-step paths with rate feedback, rppd bleed |
 | controller | rtl/boult_ctrl.sv | reset synchroniser, settle count, sign and five trim bits, READY |
 
 The top level (spice/boult.spice) instantiates the blocks, the co-simulated controller and
@@ -113,7 +113,7 @@ signoff/pending.
 In the same run the loaded tt system run took 91,453 accepted time points (the plan's budget
 is 60k), the unloaded one 76,808, the loaded ss_cold run 116,914 and the burst run 109,716. A
 trim run took 14k to 21k points (budget 10k), except three seeds whose LDO cycled (about 96k,
-signoff/pending, ldo_relay_cycle). The whole run took 3,191 s on 8 cores and 390
+doc/failures.rst, "LDO sag and surge paths cycle at three mismatch seeds"). The whole run took 3,191 s on 8 cores and 390
 CPU-minutes (23,284 s user and 116 s system, as `.ci/run` printed), over the 200 it must
 fit. The trim runs took about 185 of them, 48 in the three seeds whose LDO cycled. The
 clean-clone CI run of 87e965a (a review of the trim posts and the netlister, started 02:32 UTC)
