@@ -33,24 +33,17 @@ the CI runs named after them were run on those commits' trees.
 Every figure below names its source. Transistor figures come from one clean-clone CI run
 (``.ci/run`` on 8 cores with an empty HOME) unless a row says otherwise:
 
-- *CI f3444a9*: the clean-clone CI run of commit f3444a9 (started 01:27 UTC on 2026-12-25),
-  read from its run folders. Its circuits carry the leaf cells' junction areas and the load
-  switch's late timeout. It gives the trim rows and the calibration time. Its mismatch draws
-  differ from those of the earlier runs, since the load switch gained three devices. The
-  plots below were drawn from it.
-- *CI 85cb1b3*: the clean-clone CI run of commit 85cb1b3 (started 14:52 UTC on 2026-12-24),
-  read from its run folders, the first CI run here in which all 60 trim seeds ran through.
-- *CI 0d12245*: the clean-clone CI run of commit 0d12245, read from its run folders. Every
-  block is the schematic there, and the monitor has lost its estimated wire loads. Of the rows
-  still taken from it, the charging, node-floor and output-error figures of the system runs of
-  CI 85cb1b3 round to the same digits.
-- *monitor, extracted*: ``signoff sim signoff/monitor.toml monitor_threshold`` on the drawn and
-  extracted monitor, on the working tree that became commit 0d12245.
-- *record untrimmed*: ``signoff sim records/records.toml trim_untrimmed --corner
-  tt,ss_cold,ff_hot --at rstn=0`` (the command of ``make untrimmed``, run with three jobs) on the
-  tree of commit 1a90f1b, with the trim bench's RST_N source scaled by rstn as it is now. Its
-  mismatch draws are those of the CI run of 1a90f1b, whose turn-on thresholds it repeats
-  (3.1389 to 3.1750 V).
+- *CI c1aac91*: the clean-clone CI run of commit c1aac91 (started 07:05 UTC on 2026-12-25,
+  green in 1,945 s), read from its run folders and its table of values. It gives every
+  whole-macro and block row, the trim rows over 60 seeds and the model section, and the plots
+  below were drawn from it. Its circuits carry the monitor's merged DAC switches and the LDO's
+  rate feedback.
+- *monitor, extracted*: the monitor_threshold runs of signoff/monitor.toml in the same CI run,
+  on the drawn and extracted monitor.
+- *record untrimmed*: ``make untrimmed`` (``signoff sim records/records.toml trim_untrimmed
+  --corner tt,ss_cold,ff_hot --at rstn=0``) on the tree of commit c1aac91, outside CI. Its
+  mismatch draws are those of the CI run, whose turn-on thresholds it repeats (3.1389 to
+  3.1750 V).
 - *model*: the Verilog-A model of the whole macro (model/boult.va) fitted at tt by the
   ``model`` bench (see Model below).
 
@@ -159,7 +152,7 @@ Electrical characteristics
      - 3.155
      - 3.175
      - V
-     - CI f3444a9
+     - CI c1aac91
    * - Turn-on threshold, untrimmed
      - 0.2 V/ms, nominal
      - 3.158
@@ -169,7 +162,7 @@ Electrical characteristics
      - monitor, extracted
    * - Turn-off threshold, untrimmed
      - 1 V/ms, nominal
-     - 2.772
+     - 2.771
      - 2.777
      - 2.782
      - V
@@ -187,91 +180,98 @@ Electrical characteristics
      - 2.796
      - 2.807
      - V
-     - CI f3444a9
+     - CI c1aac91
    * - Trim code reached
      - 20 seeds a corner
      - -3
      -
-     - +7
+     - +6
      - LSB
-     - CI f3444a9
+     - CI c1aac91
    * - Calibration time, crossing to READY with VOUT in 2%
      - 20 uA load
-     - 0.704
-     - 0.735
-     - 0.763
+     - 0.707
+     - 0.736
+     - 0.765
      - ms
-     - CI f3444a9
+     - CI c1aac91
    * - Generator cycles from 0 V to 3.3 V
      - 1.2 V, 100 Hz, no load
      - 6
      - 7
      - 10
      - cycles
-     - CI 0d12245
+     - CI c1aac91
    * - Storage voltage held by the limiter
      - 1.5 V, 100 Hz, no load
      - 3.460
      -
      - 3.511
      - V
-     - CI 0d12245
+     - CI c1aac91
    * - Lowest on-chip node while charging
      - 1.2 V, 100 Hz
      - -0.252
      - -0.163
      -
      - V
-     - CI 0d12245
+     - CI c1aac91
    * - LDO output
      - 2.7 to 3.6 V, 0 to 500 uA
      - 1.1997
-     - 1.2002
+     - 1.2001
      - 1.2002
      - V
-     - CI 0d12245
+     - CI c1aac91
    * - LDO phase margin, 1 nF
      - 0, 5, 200, 500 uA, typ at no load
-     - 52.8
+     - 52.9
      - 59.8
      - 68.0
      - deg
-     - CI 0d12245
+     - CI c1aac91
    * - VOUT through a 0 to 500 uA step
      - 1 us edges
-     - 1.087
+     - 1.100
      -
-     - 1.281
+     - 1.278
      - V
-     - CI 0d12245
+     - CI c1aac91
+   * - VOUT through a 0 to 12 uA step
+     - 1 us edges, from no load
+     - 1.1838
+     -
+     - 1.2189
+     - V
+     - CI c1aac91
    * - VOUT through a 200 uA ramp over 100 us
      - from no load
-     - 1.1853
+     - 1.1868
      -
-     - 1.2089
+     - 1.2045
      - V
-     - CI 0d12245
+     - CI c1aac91
    * - Limiter phase margin, 470 nF
      - 1 uA to 500 uA shunt
      - 49.0
      -
      - 89.8
      - deg
-     - CI 0d12245
+     - CI c1aac91
    * - Standby current from VSTORE
      - 3.0 V, LDO off, tt
      -
      - 0.63
      -
      - uA
-     - CI 0d12245
+     - CI c1aac91
    * - Active quiescent current from VSTORE
      - 3.0 V, LDO on, no load, tt
      -
      - 6.89
      -
      - uA
-     - CI 0d12245
+     - CI c1aac91
    * - Monitor supply current
      - 3.0 V, below turn-on
      - 0.28
@@ -283,8 +283,9 @@ Electrical characteristics
 The untrimmed turn-off over the seeds comes from ``make untrimmed``, the trim bench with RST_N
 held low so that the controller never calibrates, run outside CI. The extracted monitor widens
 the hysteresis against the schematic (turn-on 9 mV higher, turn-off 17 mV lower at tt), and the
-trim rows of CI 0d12245 were taken on the schematic. A nominal tt trim run on the extracted
-monitor gave a trimmed turn-off of 2.776 V against 2.795 V on the schematic.
+trim rows of CI c1aac91 were taken on the schematic. A nominal tt trim run on the extracted
+monitor, on the working tree that became commit 0d12245 (before the DAC switches were merged),
+gave a trimmed turn-off of 2.776 V against 2.795 V on the schematic.
 
 Model
 -----
@@ -310,10 +311,10 @@ monitor's thresholds, the switch and LDO currents) and then compares the model's
      - 60.72
      - ms
    * - Time from 0 V to turn-on, transistors
-     - 61.27
+     - 61.26
      - ms
    * - Model error (row model_agreement, at most 10%)
-     - 0.89
+     - 0.88
      - %
    * - Efficiency, 1.2 V at 100 Hz, load for a 3.0 V storage node (stretch row, at least 20%)
      - 19.92
@@ -328,16 +329,18 @@ monitor's thresholds, the switch and LDO currents) and then compares the model's
      - 6.13
      - uA
 
-These come from the model bench of the CI run of 0d12245, which printed the same figures as a
-``signoff sim signoff/boult.toml model --corner tt`` on the working tree before it. The booster's two resistances are effective values
+These come from the model bench of the CI run of c1aac91. The CI run of 0d12245 printed the
+same figures but for the transistor turn-on time (61.27 ms) and the error (0.89%). The booster's
+two resistances are effective values
 fitted to the charge of every half cycle. They are not switch resistances, and at 3.2 V the
 charge per cycle had not settled after the four held cycles.
 
 The long records run on the model, outside CI. ``make charge-record`` charges the storage node
 from 0 V for 40 cycles at 5, 20 and 100 Hz and 1.2 and 1.5 V amplitude, and ``make efficiency``
 sweeps the load at 1.2 V and 100 Hz. Both tables below were made by scripts/model_record.tcl
-from the fit of the ``signoff sim`` run on the working tree before 0d12245, whose fitted values
-the CI run printed again.
+from the fit of the ``signoff sim`` run on the working tree before 0d12245, whose fitted
+limiter onset, thresholds and quiescent current the CI run of c1aac91 printed again to the
+digits above; they were not redrawn from its fit.
 
 .. list-table:: Charge from empty storage, model (doc/fig/model_charge.txt)
    :header-rows: 1
@@ -434,7 +437,7 @@ Curves
 ------
 
 Each plot is drawn by ``tclsh scripts/figures.tcl FOLDER`` from the run folders of one signoff
-run (here the CI run of f3444a9, whose model run also gives the model plot), with gnuplot.
+run (here the CI run of c1aac91, whose model run also gives the model plot), with gnuplot.
 
 .. figure:: fig/charging.png
 
@@ -452,7 +455,7 @@ run (here the CI run of f3444a9, whose model run also gives the model plot), wit
 .. figure:: fig/model_vs_transistors.png
 
    Storage node from 0 V to the turn-on crossing at tt, the model against the transistors
-   (``tclsh scripts/figures.tcl``, from the model run of the CI run of f3444a9).
+   (``tclsh scripts/figures.tcl``, from the model run of the CI run of c1aac91).
 
 .. figure:: fig/model_charge.png
 

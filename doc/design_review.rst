@@ -129,8 +129,9 @@ from the review of the first transistor-level landing.
      - The unloaded system run ends at 3.3 V, and the system bench stops CLK at READY.
        .ci/run prints its wall and CPU time. A two-pass trim ramp with the untrimmed turn-off
        cost more points than one pass, so the untrimmed turn-off is a record outside CI
-       (``make untrimmed``), and the trim run ends at the trimmed turn-off. CI still takes
-       390 CPU-minutes (clean-clone CI run of f3444a9), which stays open in signoff/pending.
+       (``make untrimmed``), and the trim run ends at the trimmed turn-off. With the monitor's
+       DAC switches merged and the LDO's rate feedback, CI still takes 238 CPU-minutes and
+       1,945 s on 8 cores (clean-clone CI run of c1aac91), which stays open in signoff/pending.
      - The README records both for the CI run of the commit.
    * - 16
      - The node floor missed at ss_cold and ff_hot while charging and at tt while limiting, since

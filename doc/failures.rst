@@ -446,6 +446,29 @@ Solver tolerance and threads
    CPU-s on an idle machine (16,340 with the 10 us continuation), with the same v_on 3.1523 V,
    v_off 2.7949 V and code 0.
 
+   After the rate feedback and the merged DAC switches the whole CI took 238 CPU-minutes (the
+   clean-clone CI run of c1aac91), and the system runs were the second share (about 73 minutes
+   for six). In a tt system run the points lie at the booster's events while charging (about 4k
+   every 5 ms half cycle) and at the controller's output edges while it calibrates (700 to 1,500
+   points an edge at reltol 1e-4, against about 430 in the trim bench at 3e-4). Since the
+   clamp stops of the CI runs of 33f18f1 and 4c9d659 came with the old timeout change, reltol
+   3e-4 was tried again in the system, burst and limiter decks on a copy of c1aac91
+   (``signoff sim signoff/boult.toml system limiter --corner tt,ss_cold,ff_hot`` and burst at
+   tt). Six of the seven system and burst runs and the three limiter runs ran through with 38
+   to 43% fewer points (tt loaded system run 54,984 against 90,190, burst 64,351 against
+   107,780, limiter 33.9k to 35.4k against 55.5k to 59.9k), and their figures moved by at most
+   5 us in calibration time, 0.1 mV in the limiter levels and 0.2 mV in the node floors. The
+   unloaded ff_hot system run stopped at 6.80 ms with "timestep too small" at the Schottky clamp
+   on GENP (xdclampp), after the rhigh units had gone past vmax in Newton's iterates, which is
+   the divergence of "Transient runs stopped with NaN at switching events". The loaded ff_hot
+   run, the same circuit until the turn-on, ran through, so the stop depends on small
+   differences in the steps. A switch to 3e-4 at the turn-on, with ngspice's ``option``
+   command between the stop at SW_ON and the resume, left the points unchanged (90,189 against
+   90,190 in the tt loaded run, 75,735 against 75,736 unloaded), so the new value does not
+   reach a paused run, and the system and burst benches stay at 1e-4 throughout. The limiter
+   bench, whose storage node stays above 3.1 V after its 50 us precharge, now takes 3e-4; its
+   three runs above ran through (no earlier limiter run at 3e-4 is on record here).
+
 LDO sag and surge paths cycle at three mismatch seeds
    In the clean-clone CI run of 1a90f1b, the first with junction areas in the leaf cells, three
    of the 60 trim runs (tt seed 17, ss_cold seeds 14 and 17) took about 96k points against 14k

@@ -20,6 +20,14 @@ VPRE PRE 0 pwl(0 0 50u 3.45)
 VPREON PREON 0 pwl(0 1 100u 1 101u 0)
 SPRE PRE STORE PREON 0 precharge
 
+* TOLERANCE
+* After the 50 us precharge the storage node stays above 3.1 V, so the run takes reltol 3e-4,
+* as the system bench does from its turn-on: in signoff sim at the three corners on the tree
+* of c1aac91 it took 34k to 35k points against 56k to 60k at 1e-4, with the held levels within
+* 0.05 mV and the node floors within 0.2 mV (doc/failures.rst, "Solver tolerance and
+* threads"). This line comes after the header's options, so ngspice takes its value.
+.options reltol=3e-4
+
 .control
 save v(vstore) v(genp) v(genn) v(ca1t) v(ca2b) v(ca2t) v(ca3b) v(ca3t) v(ca4b) v(ca4t) v(cb1t) v(cb2b) v(cb2t) v(cb3b) v(cb3t) v(cb4b) v(cb4t) v(xdut.xboost.charge_a) v(xdut.xboost.charge_b) v(xdut.xboost.gate_a) v(xdut.xboost.gate_b) v(xdut.xboost.upper_a) v(xdut.xboost.upper_b) v(xdut.xboost.lower_a) v(xdut.xboost.lower_b) v(xdut.xboost.mid_a) v(xdut.xboost.mid_b) v(xdut.xboost.series_a) v(xdut.xboost.series_b) v(xdut.xboost.out_a) v(xdut.xboost.out_b) v(xdut.xboost.xcompa.sense) v(xdut.xboost.xcompb.sense) v(xdut.xboost.xdiodea.sense) v(xdut.xboost.xdiodeb.sense) v(xdut.xboost.xdiodea.sink) v(xdut.xboost.xdiodeb.sink)
 let tmax = 5 / fgen

@@ -70,8 +70,8 @@ From a fresh clone:
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit f3444a9 (`.ci/run` on 8 cores,
-empty HOME, CI=true, started 01:27 UTC on 2026-12-25), which passed: boult SIGNOFF PASS (33 of
+Every figure below comes from the clean-clone CI run of commit c1aac91 (`.ci/run` on 8 cores,
+empty HOME, CI=true, started 07:05 UTC on 2026-12-25), which passed: boult SIGNOFF PASS (33 of
 33 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 164 of 164. All 60 trim seeds ran
 through in it. The whole-macro rows are on the schematic, with the leaf cells' junction areas,
 and monitor_turn_on is on the extracted monitor. Rows that miss or are not measured stand in
@@ -79,15 +79,15 @@ signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1863 V) | | | burst |
-| function, VOUT error after READY | at most 3% | 0.197% | 0.219% | 0.209% | system (20 uA) |
-| calibration_time | at most 1 ms | 0.735 ms | 0.763 ms | 0.704 ms | system (20 uA) |
+| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1877 V) | | | burst |
+| function, VOUT error after READY | at most 3% | 0.197% | 0.218% | 0.210% | system (20 uA) |
+| calibration_time | at most 1 ms | 0.736 ms | 0.765 ms | 0.707 ms | system (20 uA) |
 | vout_peak_system (project) | at most 1.32 V | 1.2024 V | 1.2026 V | 1.2025 V | system (20 uA) |
 | charge_40_cycles | at most 40 | 7 | 10 | 6 | system (no load) |
 | node_floor_charging | at least -0.3 V | -0.163 V | -0.252 V | -0.151 V | system (no load) |
 | turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.140 to 3.174 V | 3.140 to 3.175 V | 3.139 to 3.172 V | trim |
 | turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.787 to 2.805 V | 2.785 to 2.804 V | 2.786 to 2.807 V | trim |
-| vout_peak_trim (project), 20 seeds | at most 1.32 V | 1.2198 V | 1.2211 V | 1.2034 V | trim |
+| vout_peak_trim (project), 20 seeds | at most 1.32 V | 1.2049 V | 1.2049 V | 1.2046 V | trim |
 | monitor_turn_on, extracted | 3.0 to 3.3 V | 3.161 V | 3.163 V | 3.158 V | monitor_threshold (signoff/monitor.toml) |
 | limiter_high | at most 3.6 V | 3.510 V | 3.511 V | 3.510 V | limiter |
 | limiter_low | at least 3.4 V | 3.463 V | 3.465 V | 3.460 V | limiter |
@@ -96,31 +96,30 @@ signoff/pending.
 | booster_stress (project) | at most 3.6 V | 3.519 V | 3.552 V | 3.548 V | booster_stress |
 | slow_start, 5 Hz (project) | at least 3.3 V | 3.844 V | 4.137 V | 3.345 V | booster_slow |
 | ldo_regulation, 2.7 to 3.6 V, 0 and 500 uA | 1.164 to 1.236 V | 1.2001 to 1.2002 V | 1.2001 to 1.2002 V | 1.1997 to 1.2002 V | ldo_dc |
-| ldo_phase_margin, 0 / 500 uA | at least 45 deg | 59.8 / 57.8 deg | 64.5 / 60.5 deg | 52.8 / 54.8 deg | ldo_ac |
+| ldo_phase_margin, 0 / 500 uA | at least 45 deg | 59.8 / 57.8 deg | 64.5 / 60.5 deg | 52.9 / 54.8 deg | ldo_ac |
 | ldo_phase_margin_light, 5 / 200 uA (project) | at least 45 deg | 63.9 / 61.1 deg | 68.0 / 63.6 deg | 57.8 / 58.0 deg | ldo_ac |
-| ldo_light_step, 0 to 12 uA (project) | 1.176 to 1.224 V | 1.1833 to 1.2182 V | 1.1821 to 1.2187 V | 1.1835 to 1.2186 V | ldo_step |
-| ldo_ramp, 200 uA over 100 us (project) | 1.176 to 1.224 V | 1.1860 to 1.2078 V | 1.1853 to 1.2062 V | 1.1859 to 1.2089 V | ldo_step |
-| ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1044 / 1.2706 V | 1.0874 / 1.2809 V | 1.1164 / 1.2700 V | ldo_step |
+| ldo_light_step, 0 to 12 uA (project) | 1.176 to 1.224 V | 1.1849 to 1.2186 V | 1.1838 to 1.2189 V | 1.1851 to 1.2186 V | ldo_step |
+| ldo_ramp, 200 uA over 100 us (project) | 1.176 to 1.224 V | 1.1874 to 1.2041 V | 1.1868 to 1.2030 V | 1.1872 to 1.2045 V | ldo_step |
+| ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1167 / 1.2692 V | 1.1004 / 1.2781 V | 1.1284 / 1.2643 V | ldo_step |
 | standby_current | at most 1.5 uA | 0.632 uA | | | standby |
 | active_quiescent (stretch) | at most 15 uA | 6.89 uA | | | active |
-| model_agreement, time from 0 V to turn-on | at most 10% | 0.89% (60.72 ms model, 61.26 ms transistors) | | | model |
-| efficiency (stretch), on the model | at least 20% | 19.93% (missed) | | | model |
+| model_agreement, time from 0 V to turn-on | at most 10% | 0.88% (60.72 ms model, 61.26 ms transistors) | | | model |
+| efficiency (stretch), on the model | at least 20% | 19.92% (missed) | | | model |
 | logic_bench / logic_reset | 0 / 0 | 0 failures / 0 unknown outputs | | | logic |
 | flow_routing | 0 | 0 violations | | | flow |
 | flow setup / hold slack, slow corner | at least 0 ns | 24,413 / 0.368 ns | | | flow |
 | flow setup / hold slack, fast corner | at least 0 ns | 24,414 / 0.098 ns | | | flow |
 
-In the same run the loaded tt system run took 91,453 accepted time points (the plan's budget
-is 60k), the unloaded one 76,808, the loaded ss_cold run 116,914 and the burst run 109,716. A
-trim run took 14k to 21k points (budget 10k), except three seeds whose LDO cycled (about 96k,
-doc/failures.rst, "LDO sag and surge paths cycle at three mismatch seeds"). The whole run took 3,191 s on 8 cores and 390
-CPU-minutes (23,284 s user and 116 s system, as `.ci/run` printed), over the 200 it must
-fit. The trim runs took about 185 of them, 48 in the three seeds whose LDO cycled. The
-clean-clone CI run of 87e965a (a review of the trim posts and the netlister, started 02:32 UTC)
-passed with the same figures in 3,348 s and 409 CPU-minutes (24,397 s user and 121 s system). The clean-clone CI run of 59a9d23, the same circuits without the junction areas and the
-load switch's late timeout, took 2,956 s and 343 CPU-minutes alone on the machine. signoff starts
-the runs in the order of the rows (the locked ones first), so the limiter and model runs start
-after the trim runs.
+In the same run the loaded tt system run took 90,190 accepted time points and 581 s (the
+plan's budget is 60k points), the unloaded one 75,736, the loaded ss_cold run 115,684 and the
+burst run 107,780. A trim run took 13,344 to 17,270 points (budget 10k). The whole run took
+1,945 s on 8 cores and 238 CPU-minutes (14,190 s user and 90 s system, as `.ci/run` printed),
+over the 200 CPU-minutes and the 30 minutes it must fit (signoff/pending, ci_time). The trim
+runs took about 91 of them, the six system runs about 73, the three limiter runs 25 and the
+burst run 16. The clean-clone CI run of 87e965a, before the monitor's DAC switches were merged
+and the LDO's rate feedback was added, took 3,348 s and 409 CPU-minutes, 48 of them in three
+trim seeds whose LDO cycled. signoff starts the runs in the order of the rows (the locked ones
+first), so the limiter and model runs start after the trim runs.
 
 The design review's hold-release case (`make hold-release`, outside CI) and the turn-off before
 trim (`make untrimmed`, outside CI) are recorded in doc/design_review.rst and doc/datasheet.rst.
@@ -139,7 +138,7 @@ each must turn a passing check into a failing one.
 | monitor divider tap drawn on the 20th bottom unit | divider_tap.patch (layout) | lvs, in signoff/monitor.toml | `signoff run signoff/monitor.toml`: fault caught by LVS |
 | controller trial bit never cleared | logic_trial_bit.patch | logic_bench | the testbench reported 1 failure (trim_code: the search ended away from the best code) |
 
-The CI run of f3444a9 caught all four: faults 3 of 3 in signoff/boult.toml and 1 of 1 in
+The CI run of c1aac91 caught all four: faults 3 of 3 in signoff/boult.toml and 1 of 1 in
 signoff/monitor.toml.
 
 ## Controller sequence
