@@ -37,7 +37,8 @@ Every figure below names its source. Transistor figures come from one clean-clon
   green in 1,945 s), read from its run folders and its table of values. It gives every
   whole-macro and block row, the trim rows over 60 seeds and the model section, and the plots
   below were drawn from it. Its circuits carry the monitor's merged DAC switches and the LDO's
-  rate feedback.
+  rate feedback. The clean-clone CI run of commit 94103be, the same circuits with the limiter
+  bench at reltol 3e-4, gave the same figures to the digits shown here.
 - *monitor, extracted*: the monitor_threshold runs of signoff/monitor.toml in the same CI run,
   on the drawn and extracted monitor.
 - *record untrimmed*: ``make untrimmed`` (``signoff sim records/records.toml trim_untrimmed

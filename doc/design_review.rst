@@ -131,7 +131,9 @@ from the review of the first transistor-level landing.
        cost more points than one pass, so the untrimmed turn-off is a record outside CI
        (``make untrimmed``), and the trim run ends at the trimmed turn-off. With the monitor's
        DAC switches merged and the LDO's rate feedback, CI still takes 238 CPU-minutes and
-       1,945 s on 8 cores (clean-clone CI run of c1aac91), which stays open in signoff/pending.
+       1,945 s on 8 cores (clean-clone CI run of c1aac91), and 254 CPU-minutes and 2,178 s in
+       that of 94103be (the limiter bench at reltol 3e-4, the machine slower), which stays open
+       in signoff/pending.
      - The README records both for the CI run of the commit.
    * - 16
      - The node floor missed at ss_cold and ff_hot while charging and at tt while limiting, since

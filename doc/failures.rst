@@ -455,19 +455,24 @@ Solver tolerance and threads
    3e-4 was tried again in the system, burst and limiter decks on a copy of c1aac91
    (``signoff sim signoff/boult.toml system limiter --corner tt,ss_cold,ff_hot`` and burst at
    tt). Six of the seven system and burst runs and the three limiter runs ran through with 38
-   to 43% fewer points (tt loaded system run 54,984 against 90,190, burst 64,351 against
-   107,780, limiter 33.9k to 35.4k against 55.5k to 59.9k), and their figures moved by at most
+   to 43% fewer points (tt loaded system run 54,984 against 90,189, burst 64,351 against
+   107,779, limiter 33.9k to 35.4k against 55.5k to 59.9k), and their figures moved by at most
    5 us in calibration time, 0.1 mV in the limiter levels and 0.2 mV in the node floors. The
    unloaded ff_hot system run stopped at 6.80 ms with "timestep too small" at the Schottky clamp
    on GENP (xdclampp), after the rhigh units had gone past vmax in Newton's iterates, which is
    the divergence of "Transient runs stopped with NaN at switching events". The loaded ff_hot
    run, the same circuit until the turn-on, ran through, so the stop depends on small
    differences in the steps. A switch to 3e-4 at the turn-on, with ngspice's ``option``
-   command between the stop at SW_ON and the resume, left the points unchanged (90,189 against
-   90,190 in the tt loaded run, 75,735 against 75,736 unloaded), so the new value does not
+   command between the stop at SW_ON and the resume, left the points unchanged (90,189 in the
+   tt loaded run and 75,735 unloaded, as at 1e-4 throughout), so the new value does not
    reach a paused run, and the system and burst benches stay at 1e-4 throughout. The limiter
    bench, whose storage node stays above 3.1 V after its 50 us precharge, now takes 3e-4; its
    three runs above ran through (no earlier limiter run at 3e-4 is on record here).
+   In the clean-clone CI run of 94103be, the first with it, the three limiter runs took 1,215 s
+   together against 1,508 s in that of c1aac91, with the same points elsewhere, while the other
+   benches took 6 to 29% longer than in that run (trim 5,815 s against 5,472, system 4,908
+   against 4,409), so the whole CI read 254 CPU-minutes against 238: the machine's speed varied
+   that much between the two runs.
 
 LDO sag and surge paths cycle at three mismatch seeds
    In the clean-clone CI run of 1a90f1b, the first with junction areas in the leaf cells, three

@@ -70,12 +70,13 @@ From a fresh clone:
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit c1aac91 (`.ci/run` on 8 cores,
-empty HOME, CI=true, started 07:05 UTC on 2026-12-25), which passed: boult SIGNOFF PASS (33 of
+Every figure below comes from the clean-clone CI run of commit 94103be (`.ci/run` on 8 cores,
+empty HOME, CI=true, started 08:44 UTC on 2026-12-25), which passed: boult SIGNOFF PASS (33 of
 33 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 164 of 164. All 60 trim seeds ran
-through in it. The whole-macro rows are on the schematic, with the leaf cells' junction areas,
-and monitor_turn_on is on the extracted monitor. Rows that miss or are not measured stand in
-signoff/pending.
+through in it. The clean-clone CI run of c1aac91, the same circuits with the limiter bench at
+reltol 1e-4, gave the same figures to the digits below. The whole-macro rows are on the
+schematic, with the leaf cells' junction areas, and monitor_turn_on is on the extracted
+monitor. Rows that miss or are not measured stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -110,16 +111,20 @@ signoff/pending.
 | flow setup / hold slack, slow corner | at least 0 ns | 24,413 / 0.368 ns | | | flow |
 | flow setup / hold slack, fast corner | at least 0 ns | 24,414 / 0.098 ns | | | flow |
 
-In the same run the loaded tt system run took 90,190 accepted time points and 581 s (the
-plan's budget is 60k points), the unloaded one 75,736, the loaded ss_cold run 115,684 and the
-burst run 107,780. A trim run took 13,344 to 17,270 points (budget 10k). The whole run took
-1,945 s on 8 cores and 238 CPU-minutes (14,190 s user and 90 s system, as `.ci/run` printed),
-over the 200 CPU-minutes and the 30 minutes it must fit (signoff/pending, ci_time). The trim
-runs took about 91 of them, the six system runs about 73, the three limiter runs 25 and the
-burst run 16. The clean-clone CI run of 87e965a, before the monitor's DAC switches were merged
-and the LDO's rate feedback was added, took 3,348 s and 409 CPU-minutes, 48 of them in three
-trim seeds whose LDO cycled. signoff starts the runs in the order of the rows (the locked ones
-first), so the limiter and model runs start after the trim runs.
+In the same run the loaded tt system run took 90,189 accepted time points (the plan's budget is
+60k). Its deck from the CI run of c1aac91, run again outside signoff under /usr/bin/time while
+about eight other decks ran on the machine, took 775 CPU-s user and 3 s system. The unloaded tt
+system run took 75,735 points, the loaded ss_cold run 115,683 and the burst run 107,779. A trim
+run took 13,344 to 17,270 points (budget 10k). The whole run took 2,178 s on 8 cores and 254
+CPU-minutes (15,168 s user and 102 s system, as `.ci/run` printed), over the 200 CPU-minutes and
+the 30 minutes it must fit (signoff/pending, ci_time). The trim runs took about 97 of them, the
+six system runs about 82, the three limiter runs 20 and the burst run 17. The clean-clone CI run
+of c1aac91, with the same points everywhere but in the limiter runs (reltol 1e-4 there), took
+1,945 s and 238 CPU-minutes: the machine's speed varied between the two runs (doc/failures.rst,
+"Solver tolerance and threads"). The clean-clone CI run of 87e965a, before the monitor's DAC
+switches were merged and the LDO's rate feedback was added, took 3,348 s and 409 CPU-minutes, 48
+of them in three trim seeds whose LDO cycled. signoff starts the runs in the order of the rows
+(the locked ones first), so the limiter and model runs start after the trim runs.
 
 The design review's hold-release case (`make hold-release`, outside CI) and the turn-off before
 trim (`make untrimmed`, outside CI) are recorded in doc/design_review.rst and doc/datasheet.rst.
@@ -138,7 +143,7 @@ each must turn a passing check into a failing one.
 | monitor divider tap drawn on the 20th bottom unit | divider_tap.patch (layout) | lvs, in signoff/monitor.toml | `signoff run signoff/monitor.toml`: fault caught by LVS |
 | controller trial bit never cleared | logic_trial_bit.patch | logic_bench | the testbench reported 1 failure (trim_code: the search ended away from the best code) |
 
-The CI run of c1aac91 caught all four: faults 3 of 3 in signoff/boult.toml and 1 of 1 in
+The CI run of 94103be caught all four: faults 3 of 3 in signoff/boult.toml and 1 of 1 in
 signoff/monitor.toml.
 
 ## Controller sequence
