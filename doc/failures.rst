@@ -209,10 +209,10 @@ XSPICE devices held every step down
    options                                                 points       CPU       v_on / v_off
    ======================================================  ===========  ========  ==================
    trtol cut to 1 (as before)                              24,902       350 s     3.15236 / 2.79478
-   xtrtol 7                                                stops at 0.766 ms (NaN at the HOLD edge)
+   xtrtol 7                                                stopped      none      at 0.766 ms, NaN at the HOLD edge
    xtrtol 7, bridge edges 20 ns, longest step 1 us         11,905       204 s     3.15235 / 2.79484
    xtrtol 7, bridge edges 20 ns, longest step 5 us         10,402       193 s     3.15233 / 2.79483
-   xtrtol 3, bridge edges 2 ns                             stops at 0.858 ms
+   xtrtol 3, bridge edges 2 ns                             stopped      none      at 0.858 ms
    ======================================================  ===========  ========  ==================
 
    A later try, on the working tree after 995a1c6 with the monitor's DAC switches merged, set
