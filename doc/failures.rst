@@ -472,7 +472,8 @@ Solver tolerance and threads
    together against 1,508 s in that of c1aac91, with the same points elsewhere, while the other
    benches took 6 to 29% longer than in that run (trim 5,815 s against 5,472, system 4,908
    against 4,409), so the whole CI read 254 CPU-minutes against 238: the machine's speed varied
-   that much between the two runs.
+   that much between the two runs. The clean-clone CI run of 99bec1b, whose decks are those of
+   94103be, took 2,604 s and 305 CPU-minutes with the same points again.
 
 LDO sag and surge paths cycle at three mismatch seeds
    In the clean-clone CI run of 1a90f1b, the first with junction areas in the leaf cells, three
