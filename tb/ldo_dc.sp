@@ -27,11 +27,11 @@ ILOAD VOUT 0 pwl(0 0 400u 0 401u {iload})
 .save V(VOUT)
 
 * TOLERANCE
-* The bench holds no XSPICE device, so it can take ngspice's default trtol of 7 in place of
-* the configuration's 1, which the benches with the co-simulated controller need (doc/failures.rst,
-* "XSPICE devices held every step down"). At tt the six output voltages matched those taken at
-* trtol 1 to the 0.1 mV printed, with about three times fewer points; at ss_cold and ff_hot
-* they fell in the same ranges as at trtol 1.
+* The bench holds neither the booster nor an XSPICE device, so it takes ngspice's default
+* trtol of 7 in place of the configuration's 1, which the trim, system and burst runs keep
+* (doc/failures.rst, "XSPICE devices held every step down"). At tt the six output voltages
+* matched those taken at trtol 1 to the 0.1 mV printed, with about three times fewer points;
+* at ss_cold and ff_hot they fell in the same ranges as at trtol 1.
 .options trtol=7
 .control
 * The soft-start and the switch edge set their own steps, so 2 us is the longest step.

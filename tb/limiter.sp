@@ -22,10 +22,12 @@ SPRE PRE STORE PREON 0 precharge
 
 * TOLERANCE
 * After the 50 us precharge the storage node stays above 3.1 V, so the run takes reltol 3e-4,
-* as the system bench does from its turn-on: in signoff sim at the three corners on the tree
-* of c1aac91 it took 34k to 35k points against 56k to 60k at 1e-4, with the held levels within
-* 0.05 mV and the node floors within 0.2 mV (doc/failures.rst, "Solver tolerance and
-* threads"). This line comes after the header's options, so ngspice takes its value.
+* as the trim bench does. The system and burst benches stay at 1e-4, since at 3e-4 an ff_hot
+* system run stopped at the GENP Schottky clamp while the storage node was low. In signoff
+* sim at the three corners on the tree of c1aac91 this bench took 34k to 35k points against
+* 56k to 60k at 1e-4, with the held levels within 0.05 mV and the node floors within 0.2 mV
+* (doc/failures.rst, "Solver tolerance and threads"). This line comes after the header's
+* options, so ngspice takes its value.
 .options reltol=3e-4
 
 .control
