@@ -121,12 +121,13 @@ the 30 minutes it must fit (signoff/pending, ci_time). The trim runs took about 
 six system runs about 82, the three limiter runs 20 and the burst run 17. The clean-clone CI run
 of c1aac91, with the same points everywhere but in the limiter runs (reltol 1e-4 there), took
 1,945 s and 238 CPU-minutes, and that of 99bec1b (documents changed only, started 09:22 UTC),
-with the same points, took 2,604 s and 305 CPU-minutes: the machine's speed varied between the
-runs (doc/failures.rst, "Solver tolerance and threads"). The clean-clone CI run of 87e965a,
-before the monitor's DAC switches were merged and the LDO's rate feedback was added, took 3,348
-s and 409 CPU-minutes, 48 of them in three trim seeds whose LDO cycled. signoff starts the runs
-in the order of the rows (the locked ones first), so the limiter and model runs start after the
-trim runs.
+with the same points, took 2,604 s and 305 CPU-minutes, and that of 84530b1 (comments in three
+benches and the configuration, started 10:09 UTC), with the same points and figures, took 2,718
+s and 320 CPU-minutes: the machine's speed varied between the runs (doc/failures.rst, "Solver
+tolerance and threads"). The clean-clone CI run of 87e965a, before the monitor's DAC switches
+were merged and the LDO's rate feedback was added, took 3,348 s and 409 CPU-minutes, 48 of them
+in three trim seeds whose LDO cycled. signoff starts the runs in the order of the rows (the
+locked ones first), so the limiter and model runs start after the trim runs.
 
 The design review's hold-release case (`make hold-release`, outside CI) and the turn-off before
 trim (`make untrimmed`, outside CI) are recorded in doc/design_review.rst and doc/datasheet.rst.
