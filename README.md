@@ -192,7 +192,10 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
   bench switch that opens at 100 us, since its operating point does not converge. The held level
   is judged over the last two of its five generator cycles.
 - The controller is co-simulated in Icarus through d_cosim, and its outputs reach the analog
-  blocks through inverters on VOUT, so a dead rail reads as low.
+  blocks through inverters on VOUT, so a dead rail reads as low. spice/boult.spice names the
+  compiled controller as $ROOT/build/ctrl/boult_ctrl.vvp, so replace $ROOT with the project's
+  root before ngspice reads it (signoff does this), since otherwise ngspice runs on without the
+  controller.
 
 ## Documents
 
