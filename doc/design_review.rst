@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reading it against the specification, by hand
 arithmetic and with the kit's model files. Each finding below was fixed in the plan. A second
 reading of the plan found two more cases, listed after the first eight. Findings 11 to 21 come
-from the review of the first transistor-level landing.
+from the review of the first transistor-level landing, and findings from 22 on from the review
+of the landing that closed the corners.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +176,9 @@ from the review of the first transistor-level landing.
      - minor
      - Counted. The soft-start time constant went from 35 us to 30 us with the LDO rework.
      - Row ``calibration_time`` at every corner.
+   * - 22
+     - The co-simulated controller's reader had two thresholds, so a time point inside a clock
+       edge gave two edges: 14 clocks from the reset release to READY against the RTL's 22.
+     - minor
+     - One threshold at 0.6 V.
+     - Project row ``ctrl_clocks_to_ready``.

@@ -524,3 +524,17 @@ LDO sag and surge paths cycle at three mismatch seeds
    seeds the ranges of v_on, the trimmed v_off and the VOUT peak had the same ends to 0.1 mV as
    before the fix (3.1396 to 3.1735 V, 2.7866 to 2.8053 V, 1.1994 to 1.2049 V); the runs of
    single seeds before the fix were not kept, so they were not compared seed by seed.
+
+Controller view counted clock edges twice
+   The controller's reader bridge had thresholds at 0.5 and 0.7 V. At a time point with CLK
+   inside that band it handed the logic an unknown, so one edge reached Icarus as 0 to x and
+   then x to 1, which Verilog takes as two rising edges. tb/ctrl_sequence.sp (the ctrl
+   subcircuit on a held 1.2 V rail, CLK with 20 ns edges behind 1 kOhm and 0.5 pF, COMP_L low)
+   counted 14 clock edges from the reset release to READY at tt against the 22 of
+   rtl/boult_ctrl.sv, 2 from HOLD to CAL against 3, and 9 under CAL against 14. The benches
+   had shown nothing, since their CLK node carries no capacitance and the solver seldom lands
+   inside an edge. The reader now has one threshold at 0.6 V, and the bench counts 22, 3 and
+   14 at the three corners (project row ``ctrl_clocks_to_ready``). With either reader, on a
+   tree that already held the next change's divider hold, ``signoff sim`` of the loaded tt
+   system run took 90,181 points with a calibration time of 0.733 ms, and the tt trim runs of
+   seeds 1 to 3 took 13,861 to 14,898 points with the same figures.

@@ -496,6 +496,39 @@ proc post::hold_release {folder} {
         v_open_v [measure::value_at $time $vstore $t_open]]
 }
 
+# CONTROLLER VIEW
+
+# Clock edges that the controller view took from the reset release to READY, from HOLD to CAL
+# and while CAL was high. An edge is counted where CLK rises through the 0.6 V midpoint of the
+# rail.
+proc post::ctrl_sequence {folder} {
+    set data [load $folder ctrl_sequence]
+    set time [measure::column $data time]
+    set edges [measure::crossings $time [measure::column $data v(clk)] 0.6 rise]
+    set t_release [measure::crossing $time [measure::column $data v(rstn_l)] 0.6 rise 1]
+    set t_hold [measure::crossing $time [measure::column $data v(hold)] 0.6 rise 1]
+    set t_cal [measure::crossing $time [measure::column $data v(cal)] 0.6 rise 1]
+    set t_cal_off [measure::crossing $time [measure::column $data v(cal)] 0.6 fall 1]
+    set t_ready [measure::crossing $time [measure::column $data v(ready)] 0.6 rise 1]
+    if {!($t_release < $t_hold && $t_hold < $t_cal && $t_cal < $t_cal_off && $t_cal_off < $t_ready)} {
+        error "reset release, HOLD, CAL, CAL fall and READY are out of order"
+    }
+    return [list \
+        clocks_to_ready [edges_between $edges $t_release $t_ready] \
+        clocks_hold_to_cal [edges_between $edges $t_hold $t_cal] \
+        clocks_cal [edges_between $edges $t_cal $t_cal_off]]
+}
+
+proc post::edges_between {edges from to} {
+    set count 0
+    foreach edge $edges {
+        if {$edge > $from && $edge < $to} {
+            incr count
+        }
+    }
+    return $count
+}
+
 proc post::first_after {times after what} {
     foreach moment $times {
         if {$moment > $after} {
@@ -509,7 +542,7 @@ proc post::first_after {times after what} {
 
 proc post::figures {bench folder} {
     if {$bench ni {ldo_dc ldo_ac ldo_step ldo_start limiter_ac standby active trim system burst limiter
-            booster_charge booster_slow booster_stress hold_release trim_untrimmed}} {
+            booster_charge booster_slow booster_stress hold_release trim_untrimmed ctrl_sequence}} {
         error "no figures for bench $bench"
     }
     return [$bench $folder]

@@ -20,8 +20,10 @@ C1 OUT VSS 100f
 .ends edge
 
 .subckt ctrl VOUT CLK RSTN_L COMP_L HOLD CAL TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 READY VSS
+* One threshold at mid-rail. With two, a time point inside an edge hands the logic an unknown,
+* and Verilog takes 0 to x and x to 1 as two edges.
 Aread [CLK RSTN_L COMP_L] [clk_d rstn_d comp_d] reader
-.model reader adc_bridge in_low=0.5 in_high=0.7
+.model reader adc_bridge in_low=0.6 in_high=0.6
 
 Acontrol [clk_d rstn_d comp_d] [hold_d cal_d sign_d trim0_d trim1_d trim2_d trim3_d trim4_d ready_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/boult_ctrl.vvp"]

@@ -194,6 +194,53 @@ test hold-release-4 {a HOLD that drops only before the third trial bit is not ta
         {0 0 0.55e-3 0 0.551e-3 3.2 0.7e-3 3.2 0.701e-3 0 2.96e-3 0} $switch_closed_to_2_82]
 } -returnCodes error -result {no HOLD fall after the third trial bit}
 
+# post::ctrl_sequence on the controller view's bench: a 30.5 us clock rising from 20 us, the
+# reset released at 100 us, and HOLD, CAL, the fall of CAL and READY placed just after given
+# clock edges (edge k rises at 20 us + k x 30.5 us).
+proc ctrl_case {name hold cal cal_off ready {clock_low 0}} {
+    set path [file join $::scratch $name]
+    file delete -force $path
+    file mkdir $path
+    set time [grid 0 1.0e-3 0.5e-6]
+    set clock {}
+    foreach t $time {
+        set phase [expr {fmod($t - 20e-6 + 30.5e-6, 30.5e-6)}]
+        lappend clock [expr {$t >= 20e-6 && $phase < 15.25e-6 ? 1.2 : $clock_low}]
+    }
+    set edge {apply {{k} {expr {20e-6 + $k * 30.5e-6 + 2e-6}}}}
+    set release [corners $time {0 0 100e-6 0 100.5e-6 1.2 1.0e-3 1.2}]
+    set hold_wave [corners $time [list 0 0 [{*}$edge $hold] 0 [expr {[{*}$edge $hold] + 0.5e-6}] 1.2 1.0e-3 1.2]]
+    set cal_wave [corners $time [list 0 0 [{*}$edge $cal] 0 [expr {[{*}$edge $cal] + 0.5e-6}] 1.2 \
+        [{*}$edge $cal_off] 1.2 [expr {[{*}$edge $cal_off] + 0.5e-6}] 0 1.0e-3 0]]
+    set ready_wave [corners $time [list 0 0 [{*}$edge $ready] 0 [expr {[{*}$edge $ready] + 0.5e-6}] 1.2 1.0e-3 1.2]]
+    write_wrdata [file join $path ctrl_sequence.txt] {time v(clk) v(rstn_l) v(hold) v(cal) v(ready)} \
+        [list $time $clock $release $hold_wave $cal_wave $ready_wave]
+    return $path
+}
+
+# The reset is released between edges 2 and 3, so edges 3 to 24 lie before READY at edge 24.
+test ctrl-1 {clocks from the reset release to READY, HOLD to CAL and under CAL, as the RTL runs} -body {
+    set figures [post::figures ctrl_sequence [ctrl_case rtl 5 8 22 24]]
+    list [dict get $figures clocks_to_ready] [dict get $figures clocks_hold_to_cal] [dict get $figures clocks_cal]
+} -result {22 3 14}
+
+test ctrl-2 {a short sequence reads short} -body {
+    set figures [post::figures ctrl_sequence [ctrl_case short 4 5 13 15]]
+    list [dict get $figures clocks_to_ready] [dict get $figures clocks_hold_to_cal] [dict get $figures clocks_cal]
+} -result {13 1 8}
+
+test ctrl-3 {only rising edges through 0.6 V count, not falls or a clock that stays above it} -body {
+    dict get [post::figures ctrl_sequence [ctrl_case high_low 5 8 22 24 0.7]] clocks_to_ready
+} -result 0
+
+test ctrl-4 {READY before the fall of CAL fails} -body {
+    post::figures ctrl_sequence [ctrl_case disorder 5 8 22 20]
+} -returnCodes error -result {reset release, HOLD, CAL, CAL fall and READY are out of order}
+
+test ctrl-5 {a missing record fails} -body {
+    post::figures ctrl_sequence [file join $scratch nothing]
+} -returnCodes error -match glob -result {cannot read *nothing*ctrl_sequence.txt*}
+
 file delete -force $scratch
 set failed [expr {$tcltest::numTests(Failed) > 0 || $tcltest::numTests(Total) == 0}]
 cleanupTests
