@@ -400,6 +400,10 @@ two clocks and releases HOLD as READY rises, 22 clocks (0.67 ms) after the reset
 sequence table is in the README. The system must keep its load at 20 uA or less until READY,
 since the hysteresis window holds only 165 nC.
 
+The monitor's divider stays on its turn-off ratio whenever the load switch is closed, by COMP
+or by HOLD. The storage node may droop inside the hysteresis window during calibration, and
+the comparator then still takes the switch back from HOLD at the trimmed turn-off.
+
 Noise
 -----
 
@@ -468,4 +472,4 @@ run (here the CI run of c1aac91, whose model run also gives the model plot), wit
 
 .. figure:: fig/monitor_layout.png
 
-   Storage monitor layout, 149 x 303 um, drawn by ``make layout-figure``.
+   Storage monitor layout, 152 x 298 um, drawn by ``make layout-figure``.

@@ -182,3 +182,10 @@ of the landing that closed the corners.
      - minor
      - One threshold at 0.6 V.
      - Project row ``ctrl_clocks_to_ready``.
+   * - 23
+     - With the storage node drooped inside the hysteresis window during calibration, a last
+       trial that left COMP low put the divider back on its turn-on ratio, and the switch opened
+       at READY.
+     - serious
+     - The load switch's CLOSED (COMP or HOLD) drives the hysteresis switch.
+     - Project row ``vout_window``, 20 seeds at every corner.

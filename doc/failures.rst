@@ -538,3 +538,25 @@ Controller view counted clock edges twice
    tree that already held the next change's divider hold, ``signoff sim`` of the loaded tt
    system run took 90,181 points with a calibration time of 0.733 ms, and the tt trim runs of
    seeds 1 to 3 took 13,861 to 14,898 points with the same figures.
+
+Switch opened at READY with the node inside the hysteresis window
+   The hysteresis switch of the monitor's divider was driven by COMP. While CAL shorts the
+   comparator's inputs, COMP follows each trial, and when CAL fell it kept the last trial's
+   decision. If that was low, the divider was back on its turn-on ratio, the comparator
+   compared the storage node with 3.15 V, and with the node drooped below that the switch
+   opened as HOLD fell with READY. The turn-off after trim was then the untrimmed turn-on. No
+   bench showed it: the trim bench held its node at 3.25 V through calibration, and in the
+   system and burst benches at 100 Hz the crossing falls in the middle of a booster packet, so
+   the node rose during calibration. The trim bench now holds the node at 3.10 V from just
+   above the latest turn-on to more than 0.5 ms after the latest READY, and the project row
+   ``vout_window`` takes the lowest VOUT from READY to the start of the fall. On the old
+   circuit, ``signoff sim signoff/boult.toml trim --samples 3`` gave a VOUT of 0 V after READY
+   in 5 of 9 runs (tt seeds 2 and 3, ss_cold seeds 2 and 3, ff_hot seed 3), each with COMP low
+   at READY, and no trimmed turn-off. The other four held 1.200 V.
+
+   The load switch now brings out CLOSED, the net that closes the switch (COMP or HOLD), and
+   it drives the hysteresis switch, so the divider stays on its turn-off ratio whenever the
+   switch is held closed. The monitor gained the port CLOSED, and its layout routes it to the
+   hysteresis switch's gate (DRC, LVS and the extracted turn-on passed in ``signoff run
+   signoff/monitor.toml``). The same 9 runs then held VOUT at 1.1976 to 1.1989 V, with v_on
+   3.1513 to 3.1669 V and the trimmed v_off 2.7922 to 2.8069 V.

@@ -202,7 +202,7 @@ set switch_row {
     {mos XMSN sg13_hv_nmos 0.5 0.45 {SIGN_B TRIM_S VSS VSS}}
     {mos XMCAL sg13_hv_nmos 1 0.45 {VREF CAL_H INP VSS}}
     {mos XMSEL sg13_hv_nmos 1 0.45 {TAP CAL_B INP VSS}}
-    {mos XMH sg13_hv_nmos 5 0.45 {HYST COMP TAP VSS}}
+    {mos XMH sg13_hv_nmos 5 0.45 {HYST CLOSED TAP VSS}}
     {mos Xbias_XMB sg13_hv_nmos 1 2 {VBP VREF SOURCE VSS}}
     {mos XMUP sg13_hv_nmos 1 1 {TRIMP SIGN_B SUM VSS}}
     {mos XMDN sg13_hv_nmos 1 1 {TRIMN TRIM_S SUM VSS}}
@@ -537,7 +537,7 @@ proc channel_height {channel} {
 # A net in more than one channel, and every port, runs on a metal2 spine
 # at the right edge.
 
-set ports {VSTORE VREF CAL_H TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP VSS}
+set ports {VSTORE VREF CAL_H CLOSED TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP VSS}
 array set seen {}
 foreach channel [array names channel_nets] {
     foreach net $channel_nets($channel) {incr seen($net)}

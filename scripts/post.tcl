@@ -425,9 +425,6 @@ proc post::subcircuits {path} {
 
 # THRESHOLD BENCH
 
-# The first pass turns on and off untrimmed. READY rises during the second pass, and the first
-# fall of COMP after it is the trimmed turn-off. COMP toggles during calibration itself, so
-# falls before READY are never taken as a turn-off.
 proc post::trim_columns {data} {
     return [lmap name {time v(vstore) v(comp) v(ready)} {measure::column $data $name}]
 }
@@ -455,7 +452,24 @@ proc post::trim {folder} {
         v_on $v_on \
         v_off [measure::value_at $time $vstore $t_off] \
         trim_code $code \
-        vout_peak_v [measure::maximum $time $vout [lindex $time 0] [lindex $time end]]]
+        vout_peak_v [measure::maximum $time $vout [lindex $time 0] [lindex $time end]] \
+        vout_window_v [window_floor $time $vstore $vout $v_on $t_ready]]
+}
+
+# Lowest VOUT from READY to the start of the final fall, while the bench holds the storage node
+# inside the hysteresis window. The fall starts where the node first drops 5 mV below its level
+# at READY. The case holds only with the node below this die's turn-on at READY and held for
+# at least 0.5 ms after it.
+proc post::window_floor {time vstore vout v_on t_ready} {
+    set held [measure::value_at $time $vstore $t_ready]
+    if {$held >= $v_on} {
+        error "the storage node is at $held V at READY, not below the turn-on of $v_on V"
+    }
+    set t_fall [first_after [measure::crossings $time $vstore [expr {$held - 5e-3}] fall] $t_ready "storage fall after READY"]
+    if {$t_fall - $t_ready < 0.5e-3} {
+        error "the storage node is held [expr {($t_fall - $t_ready) * 1e3}] ms after READY, short of 0.5 ms"
+    }
+    return [measure::minimum $time $vout $t_ready $t_fall]
 }
 
 # The same bench with RST_N held low, so the controller never calibrates: the first COMP fall

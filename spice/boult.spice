@@ -57,8 +57,8 @@ XB8 ready_e READY VOUT VSS railbuf
 + VSTORE VREF VOUT CLK RST_N READY VSS
 XBOOST GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B CB4T VSTORE VSS booster
 XLIMIT VSTORE VREF VSS limiter
-XMON VSTORE VREF CAL_H TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP VSS monitor
-XSW VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H SW_ON COMP_L RSTN_L VSS loadswitch
+XMON VSTORE VREF CAL_H CLOSED TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP VSS monitor
+XSW VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H CLOSED SW_ON COMP_L RSTN_L VSS loadswitch
 XLDO VSW VREF SW_ON VOUT VSS ldo
 XCTRL VOUT CLK RSTN_L COMP_L HOLD CAL TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 READY VSS ctrl
 
@@ -78,4 +78,5 @@ Xw11 TRIM_1 VSS cparasitic c=20f
 Xw12 TRIM_2 VSS cparasitic c=20f
 Xw13 TRIM_3 VSS cparasitic c=20f
 Xw14 TRIM_4 VSS cparasitic c=20f
+Xw15 CLOSED VSS cparasitic c=20f
 .ends boult

@@ -2,7 +2,7 @@
 .include ../build/xschem/loadswitch_down.spice
 .include ../build/xschem/loadswitch_por.spice
 
-.subckt loadswitch VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H SW_ON COMP_L RSTN_L VSS
+.subckt loadswitch VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H CLOSED SW_ON COMP_L RSTN_L VSS
 
 * UP-SHIFTERS
 XUH HOLD HOLDB_U VSTORE VSS loadswitch_up
@@ -56,9 +56,11 @@ XNC CAL_HB CAL_U EXPIRED VSTORE VSS hvnandn
 XIHC CAL_H CAL_HB VSTORE VSS hvinv
 
 * SWITCH DRIVER
+* CLOSED is high whenever the switch is held closed, by COMP or by HOLD, and keeps the
+* monitor's divider on its turn-off ratio.
 XNS GATE_A COMP HOLD_H VSTORE VSS hvnor
-XIS1 GATE_B GATE_A VSTORE VSS hvinv
-XIS2 GATE GATE_B VSTORE VSS switchdriver
+XIS1 CLOSED GATE_A VSTORE VSS hvinv
+XIS2 GATE CLOSED VSTORE VSS switchdriver
 Xw1 GATE VSS cparasitic c=20f ; gate wiring across the switch
 XMSW VSW GATE VSTORE VSTORE sg13_hv_pmos w=100u l=0.45u ng=20 as=17p ad=17p ps=120u pd=120u ; 5 mV drop at 500 uA and 2.7 V
 XMSW2 VSW GATE VSTORE VSTORE sg13_hv_pmos w=100u l=0.45u ng=20 as=17p ad=17p ps=120u pd=120u

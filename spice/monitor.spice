@@ -1,7 +1,7 @@
 .include ../build/xschem/monitor_comp.spice
 .include ../build/xschem/monitor_bias.spice
 
-.subckt monitor VSTORE VREF CAL_H TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP VSS
+.subckt monitor VSTORE VREF CAL_H CLOSED TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP VSS
 
 * BIAS
 Xbias VREF VBP VBN VSTORE VSS monitor_bias
@@ -76,7 +76,9 @@ XRT31 DT31 DT30 VSS rhigh w=0.5u l=58.6u
 XRT32 VSTORE DT31 VSS rhigh w=0.5u l=58.6u
 
 * HYSTERESIS SWITCH
-XMH HYST COMP TAP VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; about 5 kOhm against 1.33 MOhm of segment
+* Driven by the load switch's CLOSED rather than by COMP, so the divider stays on its turn-off
+* ratio while HOLD keeps the switch closed and COMP follows the trials under CAL.
+XMH HYST CLOSED TAP VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; about 5 kOhm against 1.33 MOhm of segment
 
 * INPUT MUX
 XMCP CAL_B CAL_H VSTORE VSTORE sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -34,14 +34,15 @@ BRST RSTS 0 V = {hold_case} == 1 && v(tried) > 0.2 && v(tried) < 0.7 ? 0 : {vref
 RRST RSTS RST_N 10k
 
 * BLOCKS
-XMON VSTORE VREF CAL_H TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP 0 monitor
-XSW VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H SW_ON COMP_L RSTN_L 0 loadswitch
+XMON VSTORE VREF CAL_H CLOSED TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP 0 monitor
+XSW VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H CLOSED SW_ON COMP_L RSTN_L 0 loadswitch
 XLDO VSW VREF SW_ON VOUT 0 ldo
 XCTRL VOUT CLK RSTN_L COMP_L HOLD CAL TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 READY 0 ctrl
 Xw1 COMP 0 cparasitic c=20f
 Xw2 CAL_H 0 cparasitic c=20f
 Xw3 SW_ON 0 cparasitic c=20f
 Xw4 VSW 0 cparasitic c=50f
+Xw5 CLOSED 0 cparasitic c=20f
 
 * OUTPUT
 ROUT VOUT OUT 0.05

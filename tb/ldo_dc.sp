@@ -16,7 +16,7 @@ RHOLD HOLD 0 10k
 RCAL CAL 0 10k
 RRST RST_N 0 10k
 
-XSW VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H SW_ON COMP_L RSTN_L 0 loadswitch
+XSW VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H CLOSED SW_ON COMP_L RSTN_L 0 loadswitch
 XLDO VSW VREF SW_ON VOUT 0 ldo
 
 * LOAD

@@ -11,7 +11,7 @@ VLOW LOW 0 0
 ROUT VOUT OUT 0.05
 COUT OUT 0 1n
 
-XSW VSTORE VSW VOUT VREF COMP LOW LOW RST_N CAL_H SW_ON COMP_L RSTN_L 0 loadswitch
+XSW VSTORE VSW VOUT VREF COMP LOW LOW RST_N CAL_H CLOSED SW_ON COMP_L RSTN_L 0 loadswitch
 XLDO VSW VREF SW_ON VOUT 0 ldo
 
 .control

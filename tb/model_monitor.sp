@@ -13,8 +13,9 @@ VLOW LOW 0 0
 VHIGH HIGH 0 {vref}
 
 * MONITORS
-XMON VSTORE_UNTRIMMED VREF LOW LOW LOW LOW LOW LOW LOW COMP 0 monitor
-XMON_TRIM VSTORE VREF LOW LOW LOW LOW LOW LOW HIGH COMP_TRIM 0 monitor
+* With HOLD low the load switch is closed exactly while COMP is high, so CLOSED is COMP here.
+XMON VSTORE_UNTRIMMED VREF LOW COMP LOW LOW LOW LOW LOW LOW COMP 0 monitor
+XMON_TRIM VSTORE VREF LOW COMP_TRIM LOW LOW LOW LOW LOW HIGH COMP_TRIM 0 monitor
 
 .control
 set num_threads=1

@@ -23,7 +23,8 @@ Rtrim3 LOW TRIM_3 10k
 Rtrim4 LOW TRIM_4 10k
 
 * MONITOR
-Xmonitor VSTORE VREF CAL_H TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP 0 monitor
+* With HOLD low the load switch is closed exactly while COMP is high, so CLOSED is COMP here.
+Xmonitor VSTORE VREF CAL_H COMP TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP 0 monitor
 Cload COMP 0 50f
 
 * The comparator edges are hard on the step control. Two mismatch draws in 120 still

@@ -7,10 +7,12 @@ BOULT turn-on threshold before trim and turn-off threshold after trim
 
 * STORAGE RAMP
 * The run powers up from 0 V (uic), so it needs no operating point, and settles at 3.05 V,
-* below every turn-on. It rises at 0.2 V/ms through the turn-on (3.05 to 3.25 V), holds
-* while the controller calibrates (0.8 ms from a turn-on at 3.25 V still ends before the
-* fall), and falls at 1 V/ms through the trimmed turn-off.
-VRAMP RAMP 0 pwl(0 0 20u 3.05 100u 3.05 1.1m 3.25 2.05m 3.25 2.6m 2.7)
+* below every turn-on. It rises at 0.2 V/ms through the turn-on to 3.20 V, just above the
+* latest, and drops to 3.10 V, inside the hysteresis window, before the earliest end of CAL.
+* It holds there through calibration and for more than 0.5 ms after the latest READY, as a
+* node that stops rising in the middle of calibration would, so the switch must stay closed
+* on the turn-off ratio. It then falls at 1 V/ms through the trimmed turn-off.
+VRAMP RAMP 0 pwl(0 0 20u 3.05 100u 3.05 850u 3.20 870u 3.10 2.15m 3.10 2.55m 2.7)
 RESR RAMP VSTORE 0.1
 RSTORE VSTORE STORE 0.1
 CSTORE STORE 0 470n
@@ -27,14 +29,15 @@ VRST RSTS 0 {vref * rstn}
 RRST RSTS RST_N 10k
 
 * BLOCKS
-XMON VSTORE VREF CAL_H TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP 0 monitor
-XSW VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H SW_ON COMP_L RSTN_L 0 loadswitch
+XMON VSTORE VREF CAL_H CLOSED TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 COMP 0 monitor
+XSW VSTORE VSW VOUT VREF COMP HOLD CAL RST_N CAL_H CLOSED SW_ON COMP_L RSTN_L 0 loadswitch
 XLDO VSW VREF SW_ON VOUT 0 ldo
 XCTRL VOUT CLK RSTN_L COMP_L HOLD CAL TRIM_S TRIM_0 TRIM_1 TRIM_2 TRIM_3 TRIM_4 READY 0 ctrl
 Xw1 COMP 0 cparasitic c=20f
 Xw2 CAL_H 0 cparasitic c=20f
 Xw3 SW_ON 0 cparasitic c=20f
 Xw4 VSW 0 cparasitic c=50f
+Xw5 CLOSED 0 cparasitic c=20f
 
 * OUTPUT
 ROUT VOUT OUT 0.05
@@ -56,11 +59,11 @@ save v(vstore) v(comp) v(vout) v(ready) v(trim_s) v(trim_0) v(trim_1) v(trim_2) 
 * fall of VOUT behind it cost about 2k points (2,003 in the tt run of 15aee6b) and bear on no
 * figure, and the last point already lies past the crossing that post interpolates. COMP toggles
 * while the controller calibrates, so the watch for its fall starts where the ramp starts to
-* fall (2.05 ms, the PWL above). If READY has not risen by then, the watch stops at a
+* fall (2.15 ms, the PWL above). If READY has not risen by then, the watch stops at a
 * calibration toggle and post finds no COMP fall after READY, so the run gives no figure; a
-* turn-off below 2.7 V runs to the end at 2.6 ms and gives none either.
-stop when time > 2.05m
-tran 2u 2.6m 0 5u uic
+* turn-off below 2.7 V runs to the end at 2.55 ms and gives none either.
+stop when time > 2.15m
+tran 2u 2.55m 0 5u uic
 delete all
 stop when v(comp) < 1.5
 resume

@@ -67,20 +67,26 @@ proc write_wrdata {path names columns} {
     close $handle
 }
 
-# The bench's ramp: 3.05 V from 0.1 ms, 0.2 V/ms to 3.25 V at 1.1 ms, held to 2.05 ms, then
-# 1 V/ms to 2.7 V at 2.6 ms. The turn-on is at 0.6 ms (3.15 V), calibration toggles COMP
-# from 1.0 to 1.2 ms, and the trimmed turn-off is at 2.5 ms (2.8 V).
-proc trim_case {name comp_points ready_points {sign_points {0 1.2 2.6e-3 1.2}}} {
+# The bench's ramp: 3.05 V from 0.1 ms, 0.2 V/ms to 3.20 V at 0.85 ms, down to 3.10 V at
+# 0.87 ms, held to 2.15 ms, then 1 V/ms to 2.7 V at 2.55 ms. The turn-on is at 0.6 ms
+# (3.15 V), calibration toggles COMP from 1.0 to 1.2 ms, READY rises at 1.3 ms, and the
+# trimmed turn-off is at 2.45 ms (2.8 V).
+set ramp {0 0 20e-6 3.05 100e-6 3.05 0.85e-3 3.20 0.87e-3 3.10 2.15e-3 3.10 2.55e-3 2.7}
+set steady {0 0 0.65e-3 0 0.7e-3 1.21 0.8e-3 1.2 2.55e-3 1.2}
+
+proc trim_case {name comp_points ready_points {sign_points {0 1.2 2.55e-3 1.2}} {vout_points ""} {vstore_points ""}} {
+    if {$vout_points eq ""} {set vout_points $::steady}
+    if {$vstore_points eq ""} {set vstore_points $::ramp}
     set path [file join $::scratch $name]
     file delete -force $path
     file mkdir $path
-    set time [grid 0 2.6e-3 1e-6]
-    set vstore [corners $time {0 0 20e-6 3.05 100e-6 3.05 1.1e-3 3.25 2.05e-3 3.25 2.6e-3 2.7}]
+    set time [grid 0 2.55e-3 1e-6]
+    set vstore [corners $time $vstore_points]
     set comp [corners $time $comp_points]
-    set vout [corners $time {0 0 0.65e-3 0 0.7e-3 1.21 0.8e-3 1.2 2.6e-3 1.2}]
+    set vout [corners $time $vout_points]
     set ready [corners $time $ready_points]
-    set low [corners $time {0 0 2.6e-3 0}]
-    set high [corners $time {0 1.2 2.6e-3 1.2}]
+    set low [corners $time {0 0 2.55e-3 0}]
+    set high [corners $time {0 1.2 2.55e-3 1.2}]
     set sign [corners $time $sign_points]
     write_wrdata [file join $path trim.txt] \
         {time v(vstore) v(comp) v(vout) v(ready) v(trim_s) v(trim_0) v(trim_1) v(trim_2) v(trim_3) v(trim_4)} \
@@ -89,16 +95,17 @@ proc trim_case {name comp_points ready_points {sign_points {0 1.2 2.6e-3 1.2}}} 
 }
 
 set one_pass {0 0 0.6e-3 0 0.601e-3 3.2 1.0e-3 3.2 1.001e-3 0 1.1e-3 0 1.101e-3 3.2 \
-    1.15e-3 3.2 1.151e-3 0 1.2e-3 0 1.201e-3 3.2 2.5e-3 3.2 2.501e-3 0 2.6e-3 0}
-set ready_at_1_3 {0 0 1.3e-3 0 1.301e-3 1.2 2.6e-3 1.2}
+    1.15e-3 3.2 1.151e-3 0 1.2e-3 0 1.201e-3 3.2 2.45e-3 3.2 2.451e-3 0 2.55e-3 0}
+set ready_at_1_3 {0 0 1.3e-3 0 1.301e-3 1.2 2.55e-3 1.2}
 
 # TESTS
 
 test trim-pass-1 {turn-on at the first COMP rise, turn-off at the first fall after READY} -body {
     set figures [post::figures trim [trim_case one_pass $one_pass $ready_at_1_3]]
     list [near [dict get $figures v_on] 3.15 1e-3] [near [dict get $figures v_off] 2.8 1e-3] \
-        [dict get $figures trim_code] [near [dict get $figures vout_peak_v] 1.21 1e-9]
-} -result {ok ok -5 ok}
+        [dict get $figures trim_code] [near [dict get $figures vout_peak_v] 1.21 1e-9] \
+        [near [dict get $figures vout_window_v] 1.2 1e-9]
+} -result {ok ok -5 ok ok}
 
 test trim-pass-2 {the calibration toggles before READY are not taken as the turn-off} -body {
     set figures [post::figures trim [trim_case toggles $one_pass $ready_at_1_3]]
@@ -106,7 +113,7 @@ test trim-pass-2 {the calibration toggles before READY are not taken as the turn
 } -result 1
 
 test trim-pass-3 {the sign follows TRIM_S low} -body {
-    dict get [post::figures trim [trim_case plus $one_pass $ready_at_1_3 {0 0 2.6e-3 0}]] trim_code
+    dict get [post::figures trim [trim_case plus $one_pass $ready_at_1_3 {0 0 2.55e-3 0}]] trim_code
 } -result 5
 
 test trim-pass-4 {no untrimmed turn-off is printed} -body {
@@ -114,18 +121,50 @@ test trim-pass-4 {no untrimmed turn-off is printed} -body {
 } -result 0
 
 test trim-pass-5 {no turn-off after READY fails} -body {
-    set comp {0 0 0.6e-3 0 0.601e-3 3.2 1.0e-3 3.2 1.001e-3 0 1.1e-3 0 1.101e-3 3.2 2.6e-3 3.2}
+    set comp {0 0 0.6e-3 0 0.601e-3 3.2 1.0e-3 3.2 1.001e-3 0 1.1e-3 0 1.101e-3 3.2 2.55e-3 3.2}
     post::figures trim [trim_case stays_on $comp $ready_at_1_3]
 } -returnCodes error -result {no COMP fall after READY}
 
 test trim-pass-6 {no READY fails} -body {
-    post::figures trim [trim_case unready $one_pass {0 0 2.6e-3 0}]
+    post::figures trim [trim_case unready $one_pass {0 0 2.55e-3 0}]
 } -returnCodes error -match glob -result {no rise crossing 1 of 0.6*}
 
+# The window case: the lowest VOUT from READY (1.3 ms) to the start of the fall (2.15 ms).
+# Dips before READY and after the fall starts are not the window's.
+proc dips {first second} {
+    lassign $first t1 v1
+    lassign $second t2 v2
+    list 0 0 0.65e-3 0 0.7e-3 1.21 0.75e-3 0.9 0.8e-3 1.2 \
+        [expr {$t1 - 10e-6}] 1.2 $t1 $v1 [expr {$t1 + 10e-6}] 1.2 \
+        [expr {$t2 - 10e-6}] 1.2 $t2 $v2 [expr {$t2 + 10e-6}] 1.2 \
+        2.3e-3 1.2 2.35e-3 0.5 2.55e-3 0.5
+}
+
+test trim-window-1 {deepest of two dips between READY and the fall, the deeper first} -body {
+    set figures [post::figures trim [trim_case dips_early $one_pass $ready_at_1_3 {0 1.2 2.55e-3 1.2} \
+        [dips {1.6e-3 1.15} {1.9e-3 1.17}]]]
+    near [dict get $figures vout_window_v] 1.15 1e-9
+} -result ok
+
+test trim-window-2 {deepest of two dips between READY and the fall, the deeper last} -body {
+    set figures [post::figures trim [trim_case dips_late $one_pass $ready_at_1_3 {0 1.2 2.55e-3 1.2} \
+        [dips {1.6e-3 1.17} {1.9e-3 1.15}]]]
+    near [dict get $figures vout_window_v] 1.15 1e-9
+} -result ok
+
+test trim-window-3 {a node held above the turn-on at READY fails} -body {
+    post::figures trim [trim_case above $one_pass $ready_at_1_3 {0 1.2 2.55e-3 1.2} "" \
+        {0 0 20e-6 3.05 100e-6 3.05 0.85e-3 3.20 2.15e-3 3.20 2.55e-3 2.7}]
+} -returnCodes error -match glob -result {the storage node is at 3.2* V at READY, not below the turn-on of 3.15* V}
+
+test trim-window-4 {a fall that starts less than 0.5 ms after READY fails} -body {
+    post::figures trim [trim_case short $one_pass {0 0 1.8e-3 0 1.801e-3 1.2 2.55e-3 1.2}]
+} -returnCodes error -match glob -result {the storage node is held 0.3* ms after READY, short of 0.5 ms}
+
 # post::trim_untrimmed on the same bench with RST_N held low: no calibration toggles, no READY,
-# and the turn-off at 2.47 ms (2.83 V on the fall).
-set untrimmed {0 0 0.6e-3 0 0.601e-3 3.2 2.47e-3 3.2 2.471e-3 0 2.6e-3 0}
-set never_ready {0 0 2.6e-3 0}
+# and the turn-off at 2.42 ms (2.83 V on the fall).
+set untrimmed {0 0 0.6e-3 0 0.601e-3 3.2 2.42e-3 3.2 2.421e-3 0 2.55e-3 0}
+set never_ready {0 0 2.55e-3 0}
 
 test trim-untrimmed-1 {turn-on at the COMP rise, turn-off at the next fall} -body {
     set figures [post::figures trim_untrimmed [trim_case held $untrimmed $never_ready]]
@@ -138,7 +177,7 @@ test trim-untrimmed-2 {a READY that rises fails} -body {
 } -returnCodes error -result {READY rose, so the controller was not held in reset}
 
 test trim-untrimmed-3 {no COMP fall after the turn-on fails} -body {
-    post::figures trim_untrimmed [trim_case stuck {0 0 0.6e-3 0 0.601e-3 3.2 2.6e-3 3.2} $never_ready]
+    post::figures trim_untrimmed [trim_case stuck {0 0 0.6e-3 0 0.601e-3 3.2 2.55e-3 3.2} $never_ready]
 } -returnCodes error -result {no COMP fall after the turn-on}
 
 test trim-untrimmed-4 {a missing record fails} -body {

@@ -28,15 +28,15 @@ the controller co-simulated in Icarus through ngspice's d_cosim.
 |---|---|---|
 | booster | spice/booster.spice, xschem/booster_*.sch | two branches of four external flying capacitors, ground clamps, series and charge switches with reverse blocking, an active-diode output per branch |
 | limiter | spice/limiter.spice, xschem/limiter_ota.sch | rhigh divider, OTA against VREF, sg13_hv NMOS shunt |
-| monitor | spice/monitor.spice, xschem/monitor_*.sch | 63-unit rhigh divider with a switched hysteresis segment, CAL input mux, two-stage comparator, sign-magnitude trim DAC, bias from VREF |
-| loadswitch | spice/loadswitch.spice, xschem/loadswitch_*.sch | PMOS switch and driver, HOLD and CAL up-shifters with the HOLD timeout and CAL-before-HOLD release, COMP down-shifter, power-on reset referred to VREF |
+| monitor | spice/monitor.spice, xschem/monitor_*.sch | 63-unit rhigh divider with a hysteresis segment shorted while the load switch is closed, CAL input mux, two-stage comparator, sign-magnitude trim DAC, bias from VREF |
+| loadswitch | spice/loadswitch.spice, xschem/loadswitch_*.sch | PMOS switch and driver (closed by COMP or HOLD, which CLOSED tells the monitor), HOLD and CAL up-shifters with the HOLD timeout and CAL-before-HOLD release, COMP down-shifter, power-on reset referred to VREF |
 | ldo | spice/ldo.spice, xschem/ldo_*.sch | two-stage Miller LDO with a held-off sg13_hv pass device, RC soft start, load-step paths with rate feedback, rppd bleed |
 | controller | rtl/boult_ctrl.sv | reset synchroniser, settle count, sign and five trim bits, READY |
 
 The top level (spice/boult.spice) instantiates the blocks, the co-simulated controller and
 its rail buffers on VOUT, and estimated wire loads between blocks.
 
-The storage monitor is drawn (layout/monitor.tcl, 149 x 303 um, below). The script places the
+The storage monitor is drawn (layout/monitor.tcl, 152 x 298 um, below). The script places the
 63 divider units, the 55 trim DAC units and the comparator's pair and mirror in common-centroid
 arrays. signoff/monitor.toml judges the drawn monitor on its own: the kit's DRC, LVS against
 spice/monitor.spice, capacitance extraction, and the turn-on threshold of the extracted monitor
@@ -184,10 +184,12 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
 - CLK starts only when SW_ON rises, the system bench stops it at READY (the controller changes
   no output after READY), and every bench prints its accepted time points. The unloaded
   system run ends at the 3.3 V crossing, and the loaded one 20 ms after READY.
-- The trim bench powers up from 0 V with uic, settles at 3.05 V, rises at 0.2 V/ms to 3.25 V
-  through the turn-on, holds while the controller calibrates and falls at 1 V/ms through the
-  trimmed turn-off, where the run ends. Its clock starts at 0.4 ms, just before the earliest turn-on, because starting
-  it at the turn-on with alter and resume crashed ngspice in most ss_cold runs.
+- The trim bench powers up from 0 V with uic, settles at 3.05 V and rises at 0.2 V/ms through
+  the turn-on to 3.20 V. It then holds the storage node at 3.10 V, inside the hysteresis
+  window, from before the earliest end of CAL to more than 0.5 ms after the latest READY, and
+  falls at 1 V/ms through the trimmed turn-off, where the run ends. Its clock starts at 0.4 ms,
+  just before the earliest turn-on, because starting it at the turn-on with alter and resume
+  crashed ngspice in most ss_cold runs.
 - The limiter bench powers up with uic and precharges the storage capacitor to 3.45 V through a
   bench switch that opens at 100 us, since its operating point does not converge. The held level
   is judged over the last two of its five generator cycles.
