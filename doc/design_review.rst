@@ -177,15 +177,21 @@ of the landing that closed the corners.
      - Counted. The soft-start time constant went from 35 us to 30 us with the LDO rework.
      - Row ``calibration_time`` at every corner.
    * - 22
-     - The co-simulated controller's reader had two thresholds, so a time point inside a clock
-       edge gave two edges: 14 clocks from the reset release to READY against the RTL's 22.
+     - The controller view's two-threshold reader turned an edge inside its band into two: 14
+       clocks to READY against the RTL's 22.
      - minor
      - One threshold at 0.6 V.
      - Project row ``ctrl_clocks_to_ready``.
    * - 23
-     - With the storage node drooped inside the hysteresis window during calibration, a last
-       trial that left COMP low put the divider back on its turn-on ratio, and the switch opened
-       at READY.
+     - The node drooped inside the window during calibration and the last trial left COMP low,
+       so the divider returned to its turn-on ratio and the switch opened at READY.
      - serious
-     - The load switch's CLOSED (COMP or HOLD) drives the hysteresis switch.
-     - Project row ``vout_window``, 20 seeds at every corner.
+     - CLOSED (COMP or HOLD) drives the hysteresis switch.
+     - Project row ``vout_window``.
+   * - 24
+     - On mismatch the booster stalled in 11 of 15 draws: a rectifier comparator, deciding on
+       millivolts, kept its switch on backward.
+     - serious
+     - A designed 15 mV trip in each booster comparator, and the rectifier held off between
+       stacks.
+     - Row ``charge_40_cycles_mismatch`` and the trip margin rows.

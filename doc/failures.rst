@@ -560,3 +560,50 @@ Switch opened at READY with the node inside the hysteresis window
    hysteresis switch's gate (DRC, LVS and the extracted turn-on passed in ``signoff run
    signoff/monitor.toml``). The same 9 runs then held VOUT at 1.1976 to 1.1989 V, with v_on
    3.1513 to 3.1669 V and the trimmed v_off 2.7922 to 2.8069 V.
+
+Booster stalled on mismatch
+   With the kit's mismatch models on, the booster alone (tb/booster_charge.sp: from 0 V, 1.2 V
+   at 100 Hz, 1 uA) never reached 3.3 V on 11 of 15 draws (seeds 1 to 5 at each corner), while nominal
+   devices passed in 6.6 cycles. ``signoff sim signoff/boult.toml booster_charge --corner tt
+   --samples 3`` on the old circuit: the node peaked at 1.76 to 2.06 V and then swung between
+   about 0.74 and 1.58 V every cycle up to 450 ms, with about 400k points a run. In each run one
+   branch's output rectifier gate stayed between -0.27 and 0.25 V. In the parallel phase the
+   rectifier comparator's sinks are off (EN, the second bottom plate, is low), nothing held the
+   gate, and coupling from the 200 um switch's drain left it low, so the storage node drained
+   through the switch and the charge switches into the generator pin. In the series phase the
+   comparator saw a few millivolts across the closed 30 Ohm switch, inside its offset spread
+   (5.7 to 6.2 mV sigma; over 20 tt seeds the smallest trip of a die averaged -3.9 mV and
+   reached -17.1 mV), so it held the switch on in either direction. The charge switches'
+   comparator had the same spread (4.8 mV sigma, down to -9.3 mV). No CI row showed it, since
+   every booster, system and limiter bench ran nominal devices.
+
+   Each comparator now carries a designed trip. The rectifier comparator has three sense sink
+   units against two output units and a 16/1 um pair in weak inversion, so its gate falls only
+   once the top leads VSTORE by about 15 mV. A PMOS gated by the top pulls the gate to VSTORE
+   once the top falls a threshold below it, so the switch stays off while the sinks are off and
+   from 0 V. The output switch is 50 um (120 Ohm), which the comparator closes sooner at a
+   stack onset, and a gate capacitance on the sink node holds it when EN rises. The charge
+   comparator has two sense units against three output units and an 8/1 um pair. The new bench
+   tb/booster_trip.sp holds every booster pin and finds the four comparators' trips. Over 20
+   seeds the smallest rectifier margin of a die was 13.8 mV mean with 1.7 mV sigma at ss_cold,
+   15.5 and 1.4 mV at tt and 18.6 and 1.5 mV at ff_hot, and the charge margin 14.9 to 18.8 mV
+   mean with 1.5 mV sigma (project rows ``diode_trip_margin`` and ``charge_trip_margin``). The
+   booster alone then passed 3.3 V in 6.62 to 6.64 cycles at tt, 8.64 to 9.14 at ss_cold and
+   5.57 to 5.58 at ff_hot, over seeds 1 to 3 and over ten seeds of ``--seed 2``.
+
+   Attempts that did not go in, each run with ``signoff sim`` at the corner named:
+
+   - A charge pair of 16 to 32 um2 let its sense node, which keeps the last phase's level, go
+     too late at ss_cold. Branch A then stacked 0.5 V above VSTORE and CB4T reached -0.311 V.
+   - Ratios of 2:1 with an 8/1 um rectifier pair gave trips of 30 to 86 mV that grew with the
+     enable. slow_start fell to 3.751 V at tt, and the ff_hot 5 Hz run stopped at the GENP clamp.
+   - Sink units of twice the final current draw from the stack top and VSTORE through a whole
+     100 ms series phase at 5 Hz, and slow_start fell to 3.323 V at ff_hot.
+   - The 200 um switch without the sink capacitance missed booster_stress at ff_hot (3.894 V on
+     the sink node, from the output units' channel charge) and at ss_cold (3.602 V, the stack
+     top ran 145 mV past VSTORE while the large gate closed).
+   - The output units' drains on the gate, with the cascode at the foot, put 3.66 V from gate
+     to enable.
+   - More pull-down (1.5 times the sink current, a 100 um switch, or a 2:3 ratio with an 18:8
+     pair) took only 10 to 15 mV off the stress at ss_cold, and slow_start fell to 3.389 V at
+     ff_hot.

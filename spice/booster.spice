@@ -53,7 +53,10 @@ XMSHOLDA SERIES_A GENP CA1T CA1T sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.1
 XMSDNA SERIES_A GENN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output rectifier
-XMOUTA CA4T OUT_A VSTORE VSTORE sg13_hv_pmos w=200u l=0.45u ng=20 as=68p ad=68p ps=414u pd=414u ; 30 Ohm with the gate at ground
+* The comparator holds the switch at a 15 to 25 mV drop, so 120 Ohm carries the 120 uA peak.
+* The small gate lets the comparator close it sooner at a stack onset. With 200u the top ran
+* up to 145 mV past VSTORE there under the limiter, and the upper gate net reached 3.60 V.
+XMOUTA CA4T OUT_A VSTORE VSTORE sg13_hv_pmos w=50u l=0.45u ng=5 as=17p ad=17p ps=103.4u pd=103.4u ; 120 Ohm with the gate at ground
 XdiodeA CA4T VSTORE OUT_A CA2B VSS booster_diode_comp
 
 * inner clamps
@@ -108,7 +111,7 @@ XMSHOLDB SERIES_B GENN CB1T CB1T sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.1
 XMSDNB SERIES_B GENP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output rectifier
-XMOUTB CB4T OUT_B VSTORE VSTORE sg13_hv_pmos w=200u l=0.45u ng=20 as=68p ad=68p ps=414u pd=414u ; 30 Ohm with the gate at ground
+XMOUTB CB4T OUT_B VSTORE VSTORE sg13_hv_pmos w=50u l=0.45u ng=5 as=17p ad=17p ps=103.4u pd=103.4u ; 120 Ohm with the gate at ground
 XdiodeB CB4T VSTORE OUT_B CB2B VSS booster_diode_comp
 
 * inner clamps
