@@ -25,26 +25,26 @@ A shunt limiter holds the storage node near 3.5 V.
 Where the figures come from
 ---------------------------
 
-Commits 41a1cb6, 0d12245, c1f35e1, 85cb1b3 and c15c032, named in these documents, were made
-by an earlier session whose commits did not land in this history; their changes arrived
-together in commit 33f18f1, with a change of solver options (doc/failures.rst);
-the CI runs named after them were run on those commits' trees.
+Commits 41a1cb6, 0d12245, c1f35e1, 85cb1b3 and c15c032, named in these documents, are not in
+this history. Their changes arrived together in commit 33f18f1, with a change of solver options
+(doc/failures.rst), and the CI runs named after them were run on those commits' trees.
 
 Every figure below names its source. Transistor figures come from one clean-clone CI run
 (``.ci/run`` on 8 cores with an empty HOME) unless a row says otherwise:
 
-- *CI c1aac91*: the clean-clone CI run of commit c1aac91 (started 07:05 UTC on 2026-12-25,
-  green in 1,945 s), read from its run folders and its table of values. It gives every
-  whole-macro and block row, the trim rows over 60 seeds and the model section, and the plots
-  below were drawn from it. Its circuits carry the monitor's merged DAC switches and the LDO's
-  rate feedback. The clean-clone CI run of commit 94103be, the same circuits with the limiter
-  bench at reltol 3e-4, gave the same figures to the digits shown here.
+- *CI 158c65f*: the clean-clone CI run of commit 158c65f (started 04:56 UTC on 2026-12-26,
+  green in 3,239 s), read from its run folders and its table of values. It gives every
+  whole-macro and block row, the trim rows over 60 seeds, the booster's mismatch rows and the
+  model section, and the plots below were drawn from it.
 - *monitor, extracted*: the monitor_threshold runs of signoff/monitor.toml in the same CI run,
   on the drawn and extracted monitor.
 - *record untrimmed*: ``make untrimmed`` (``signoff sim records/records.toml trim_untrimmed
-  --corner tt,ss_cold,ff_hot --at rstn=0``) on the tree of commit c1aac91, outside CI. Its
-  mismatch draws are those of the CI run, whose turn-on thresholds it repeats (3.1389 to
-  3.1750 V).
+  --corner tt,ss_cold,ff_hot --at rstn=0``) on the tree of commit c1aac91, outside CI, before
+  the trim bench held its node inside the window. Its mismatch draws were those of the CI run
+  of c1aac91, whose turn-on thresholds it repeated (3.1389 to 3.1750 V).
+- *record booster*: ``signoff sim signoff/boult.toml booster_charge --samples 10 --seed 2`` at
+  each corner, on the circuits of commit 158c65f, outside CI (ten other mismatch draws than
+  CI's).
 - *model*: the Verilog-A model of the whole macro (model/boult.va) fitted at tt by the
   ``model`` bench (see Model below).
 
@@ -153,7 +153,7 @@ Electrical characteristics
      - 3.155
      - 3.175
      - V
-     - CI c1aac91
+     - CI 158c65f
    * - Turn-on threshold, untrimmed
      - 0.2 V/ms, nominal
      - 3.158
@@ -181,98 +181,133 @@ Electrical characteristics
      - 2.796
      - 2.807
      - V
-     - CI c1aac91
+     - CI 158c65f
    * - Trim code reached
      - 20 seeds a corner
      - -3
-     -
+     - 
      - +6
      - LSB
-     - CI c1aac91
+     - CI 158c65f
    * - Calibration time, crossing to READY with VOUT in 2%
      - 20 uA load
-     - 0.707
-     - 0.736
-     - 0.765
+     - 0.705
+     - 0.733
+     - 0.768
      - ms
-     - CI c1aac91
-   * - Generator cycles from 0 V to 3.3 V
+     - CI 158c65f
+   * - VOUT from READY with the storage node held inside the window
+     - 3.10 V, 20 uA, 20 seeds a corner
+     - 1.1956
+     - 1.1980
+     - 1.2013
+     - V
+     - CI 158c65f
+   * - Generator cycles from 0 V to 3.3 V, whole macro
      - 1.2 V, 100 Hz, no load
      - 6
      - 7
-     - 10
+     - 9
      - cycles
-     - CI c1aac91
+     - CI 158c65f
+   * - Generator cycles from 0 V to 3.3 V, booster alone
+     - 1.2 V, 100 Hz, 1 uA, 3 seeds a corner
+     - 5.58
+     - 6.63
+     - 8.66
+     - cycles
+     - CI 158c65f
+   * - Generator cycles from 0 V to 3.3 V, booster alone
+     - 1.2 V, 100 Hz, 1 uA, 10 other seeds a corner
+     - 5.57
+     - 6.63
+     - 9.14
+     - cycles
+     - record booster
+   * - Rectifier trip, stack top over VSTORE
+     - VSTORE 1 to 3.6 V, 20 seeds a corner
+     - 11.0
+     - 15.5
+     - 21.0
+     - mV
+     - CI 158c65f
+   * - Charge switch trip, pin over first cap top
+     - pin 0.75 to 1.5 V, 20 seeds a corner
+     - 12.5
+     - 16.1
+     - 22.1
+     - mV
+     - CI 158c65f
    * - Storage voltage held by the limiter
      - 1.5 V, 100 Hz, no load
-     - 3.460
-     -
+     - 3.466
+     - 
      - 3.511
      - V
-     - CI c1aac91
+     - CI 158c65f
    * - Lowest on-chip node while charging
      - 1.2 V, 100 Hz
-     - -0.252
+     - -0.251
      - -0.163
-     -
+     - 
      - V
-     - CI c1aac91
+     - CI 158c65f
    * - LDO output
      - 2.7 to 3.6 V, 0 to 500 uA
      - 1.1997
      - 1.2001
      - 1.2002
      - V
-     - CI c1aac91
+     - CI 158c65f
    * - LDO phase margin, 1 nF
      - 0, 5, 200, 500 uA, typ at no load
      - 52.9
      - 59.8
      - 68.0
      - deg
-     - CI c1aac91
+     - CI 158c65f
    * - VOUT through a 0 to 500 uA step
      - 1 us edges
      - 1.100
      -
      - 1.278
      - V
-     - CI c1aac91
+     - CI 158c65f
    * - VOUT through a 0 to 12 uA step
      - 1 us edges, from no load
      - 1.1838
      -
      - 1.2189
      - V
-     - CI c1aac91
+     - CI 158c65f
    * - VOUT through a 200 uA ramp over 100 us
      - from no load
      - 1.1868
      -
      - 1.2045
      - V
-     - CI c1aac91
+     - CI 158c65f
    * - Limiter phase margin, 470 nF
      - 1 uA to 500 uA shunt
      - 49.0
      -
      - 89.8
      - deg
-     - CI c1aac91
+     - CI 158c65f
    * - Standby current from VSTORE
      - 3.0 V, LDO off, tt
      -
      - 0.63
      -
      - uA
-     - CI c1aac91
+     - CI 158c65f
    * - Active quiescent current from VSTORE
      - 3.0 V, LDO on, no load, tt
      -
      - 6.89
      -
      - uA
-     - CI c1aac91
+     - CI 158c65f
    * - Monitor supply current
      - 3.0 V, below turn-on
      - 0.28
@@ -284,7 +319,7 @@ Electrical characteristics
 The untrimmed turn-off over the seeds comes from ``make untrimmed``, the trim bench with RST_N
 held low so that the controller never calibrates, run outside CI. The extracted monitor widens
 the hysteresis against the schematic (turn-on 9 mV higher, turn-off 17 mV lower at tt), and the
-trim rows of CI c1aac91 were taken on the schematic. A nominal tt trim run on the extracted
+trim rows of CI 158c65f were taken on the schematic. A nominal tt trim run on the extracted
 monitor, on the working tree that became commit 0d12245 (before the DAC switches were merged),
 gave a trimmed turn-off of 2.776 V against 2.795 V on the schematic.
 
@@ -330,11 +365,10 @@ monitor's thresholds, the switch and LDO currents) and then compares the model's
      - 6.13
      - uA
 
-These come from the model bench of the CI run of c1aac91. The CI run of 0d12245 printed the
-same figures but for the transistor turn-on time (61.27 ms) and the error (0.89%). The booster's
-two resistances are effective values
-fitted to the charge of every half cycle. They are not switch resistances, and at 3.2 V the
-charge per cycle had not settled after the four held cycles.
+These come from the model bench of the CI run of 158c65f, which printed the same figures as that
+of c1aac91, before the booster's comparators were changed. The booster's two resistances are
+effective values fitted to the charge of every half cycle. They are not switch resistances, and
+at 3.2 V the charge per cycle had not settled after the four held cycles.
 
 The long records run on the model, outside CI. ``make charge-record`` charges the storage node
 from 0 V for 40 cycles at 5, 20 and 100 Hz and 1.2 and 1.5 V amplitude, and ``make efficiency``
@@ -384,7 +418,7 @@ digits above; they were not redrawn from its fit.
 
 The model is fitted at 1.2 V and 100 Hz only, so the other rows are its prediction. At 5 Hz it
 turns on and then settles near 2.82 V, below the turn-off, which the transistor bench
-booster_slow (storage maximum 3.34 to 4.14 V over the corners without the switch load) was not
+booster_slow (storage maximum 3.45 to 4.24 V over the corners without the switch load, CI 158c65f) was not
 compared with. The efficiency sweep (doc/fig/model_efficiency.txt) reaches 19.7% at 16 uA and
 20.8% at 18 uA, where the storage node sits at 2.86 V. Above about 18 uA the model's output
 switches on and off, so the points beyond it are not regulated operation.
@@ -442,7 +476,7 @@ Curves
 ------
 
 Each plot is drawn by ``tclsh scripts/figures.tcl FOLDER`` from the run folders of one signoff
-run (here the CI run of c1aac91, whose model run also gives the model plot), with gnuplot.
+run (here the CI run of 158c65f, whose model run also gives the model plot), with gnuplot.
 
 .. figure:: fig/charging.png
 
@@ -460,7 +494,7 @@ run (here the CI run of c1aac91, whose model run also gives the model plot), wit
 .. figure:: fig/model_vs_transistors.png
 
    Storage node from 0 V to the turn-on crossing at tt, the model against the transistors
-   (``tclsh scripts/figures.tcl``, from the model run of the CI run of c1aac91).
+   (``tclsh scripts/figures.tcl``, from the model run of the CI run of 158c65f).
 
 .. figure:: fig/model_charge.png
 

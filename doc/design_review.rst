@@ -63,7 +63,10 @@ of the landing that closed the corners.
        third trial bit, or a 1 us RST_N pulse there, storage ramped by the bench), run at the
        three corners on the tree of commit 1a90f1b. With the clock stopped HOLD dropped 1.20 to
        2.11 ms after it rose, CAL led it by 66 to 151 us, and the switch opened at 2.785 to
-       2.806 V. With the RST_N pulse the switch opened at 2.793 to 2.796 V. An earlier fix that
+       2.806 V. With the RST_N pulse the switch opened at 2.793 to 2.796 V. The same command on
+       the tree of commit e897d92, with the divider held on its turn-off ratio while the switch
+       is closed, gave openings at 2.785 to 2.806 V with the clock stopped and 2.793 to 2.796 V
+       with the pulse. An earlier fix that
        reused the reset's delay stopped the system runs while charging and was taken out
        (doc/failures.rst, "CAL released with HOLD on the timeout").
    * - 6
@@ -131,10 +134,10 @@ of the landing that closed the corners.
        .ci/run prints its wall and CPU time. A two-pass trim ramp with the untrimmed turn-off
        cost more points than one pass, so the untrimmed turn-off is a record outside CI
        (``make untrimmed``), and the trim run ends at the trimmed turn-off. With the monitor's
-       DAC switches merged and the LDO's rate feedback, CI still takes 238 CPU-minutes and
-       1,945 s on 8 cores (clean-clone CI run of c1aac91), and 254 CPU-minutes and 2,178 s in
-       that of 94103be (the limiter bench at reltol 3e-4, the machine slower), which stays open
-       in signoff/pending.
+       DAC switches merged and the LDO's rate feedback, CI took 238 CPU-minutes and 1,945 s on
+       8 cores (clean-clone CI run of c1aac91). With the booster's mismatch benches it took 380
+       CPU-minutes and 3,239 s (clean-clone CI run of 158c65f, on a slower machine), which stays
+       open in signoff/pending.
      - The README records both for the CI run of the commit.
    * - 16
      - The node floor missed at ss_cold and ff_hot while charging and at tt while limiting, since

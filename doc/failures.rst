@@ -52,7 +52,7 @@ Transient runs stopped with NaN at switching events
    ldo_step, 500 uA step           12,980 points, 1.1044 V to 1.2706 V        6,818 points, 1.1039 to 1.2715 V
    ldo_step, 12 uA step            11,953 points, 1.1832 V to 1.2182 V        6,628 points, 1.1832 to 1.2187 V
    ldo_step, 200 uA ramp           10,792 points, 1.1860 V to 1.2079 V        6,512 points, 1.1859 to 1.2094 V
-   limiter                         not finished in the session                11,615 points, 3.4626 to 3.5100 V, floor -0.156 V
+   limiter                         not run to its end                         11,615 points, 3.4626 to 3.5100 V, floor -0.156 V
    trim                            about 25k points, finishes                 stops at 1.44 ms
    ==============================  =========================================  ===============================
 

@@ -81,7 +81,7 @@ if {![string is integer -strict $route_violations]} {
 }
 
 # TIMING AT EACH CORNER
-# Each corner is timed in its own session with only its Liberty loaded, since a session holding both
+# Each corner is timed in its own OpenSTA run with only its Liberty loaded, since a run holding both
 # corners mixes their clock latencies.
 if {[catch {exec {*}$make print-SLOW_LIB_FILES print-FAST_LIB_FILES 2>@1} printed]} {
     fail "make could not list the corners' Liberty: $printed"

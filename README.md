@@ -70,38 +70,42 @@ From a fresh clone:
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 94103be (`.ci/run` on 8 cores,
-empty HOME, CI=true, started 08:44 UTC on 2026-12-25), which passed: boult SIGNOFF PASS (33 of
-33 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 164 of 164. All 60 trim seeds ran
-through in it. The clean-clone CI run of c1aac91, the same circuits with the limiter bench at
-reltol 1e-4, gave the same figures to the digits below. The whole-macro rows are on the
-schematic, with the leaf cells' junction areas, and monitor_turn_on is on the extracted
-monitor. Rows that miss or are not measured stand in signoff/pending.
+Every figure below comes from the clean-clone CI run of commit 158c65f (`.ci/run` on 8 cores,
+empty HOME, CI=true, started 04:56 UTC on 2026-12-26), which passed: boult SIGNOFF PASS (38 of
+38 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 173 of 173. All 60 trim seeds and
+all 9 booster seeds ran through in it. The whole-macro rows are on the schematic, with the leaf
+cells' junction areas, and monitor_turn_on is on the extracted monitor. Rows that miss or are
+not measured stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function_typical, good bursts | at least 2 | 2 (lowest VOUT after READY 1.1877 V) | | | burst |
-| function, VOUT error after READY | at most 3% | 0.197% | 0.218% | 0.210% | system (20 uA) |
-| calibration_time | at most 1 ms | 0.736 ms | 0.765 ms | 0.707 ms | system (20 uA) |
-| vout_peak_system (project) | at most 1.32 V | 1.2024 V | 1.2026 V | 1.2025 V | system (20 uA) |
-| charge_40_cycles | at most 40 | 7 | 10 | 6 | system (no load) |
-| node_floor_charging | at least -0.3 V | -0.163 V | -0.252 V | -0.151 V | system (no load) |
+| function_typical, good bursts | at least 2 | 2 | | | burst |
+| function, VOUT error after READY | at most 3% | 0.193% | 0.216% | 0.189% | system (20 uA) |
+| calibration_time | at most 1 ms | 0.733 ms | 0.768 ms | 0.705 ms | system (20 uA) |
+| vout_peak_system (project) | at most 1.32 V | 1.2023 V | 1.2026 V | 1.2023 V | system (20 uA) |
+| charge_40_cycles | at most 40 | 7 | 9 | 6 | system (no load) |
+| charge_40_cycles_mismatch, 3 seeds | at most 40 | 6.62 to 6.64 | 8.65 to 8.66 | 5.58 | booster_charge |
+| node_floor_charging | at least -0.3 V | -0.163 V | -0.251 V | -0.154 V | system (no load) |
+| diode_trip_margin, 20 seeds, mean less 3 sigma (project) | at least 0 mV | 11.4 mV | 8.7 mV | 14.0 mV | booster_trip |
+| charge_trip_margin, 20 seeds, mean less 3 sigma (project) | at least 0 mV | 11.8 mV | 10.3 mV | 14.2 mV | booster_trip |
 | turn_on_untrimmed, 20 seeds | 3.0 to 3.3 V | 3.140 to 3.174 V | 3.140 to 3.175 V | 3.139 to 3.172 V | trim |
 | turn_off_trimmed, 20 seeds | 2.75 to 2.85 V | 2.787 to 2.805 V | 2.785 to 2.804 V | 2.786 to 2.807 V | trim |
-| vout_peak_trim (project), 20 seeds | at most 1.32 V | 1.2049 V | 1.2049 V | 1.2046 V | trim |
+| vout_window, node held at 3.10 V past READY, 20 seeds (project) | at least 1.176 V | 1.1958 V | 1.1956 V | 1.1958 V | trim |
+| vout_peak_trim (project), 20 seeds | at most 1.32 V | 1.2129 V | 1.2102 V | 1.2048 V | trim |
 | monitor_turn_on, extracted | 3.0 to 3.3 V | 3.161 V | 3.163 V | 3.158 V | monitor_threshold (signoff/monitor.toml) |
-| limiter_high | at most 3.6 V | 3.510 V | 3.511 V | 3.510 V | limiter |
-| limiter_low | at least 3.4 V | 3.463 V | 3.465 V | 3.460 V | limiter |
-| node_floor_limiting | at least -0.3 V | -0.156 V | -0.185 V | -0.179 V | limiter |
+| limiter_high | at most 3.6 V | 3.510 V | 3.511 V | 3.509 V | limiter |
+| limiter_low | at least 3.4 V | 3.468 V | 3.472 V | 3.466 V | limiter |
+| node_floor_limiting | at least -0.3 V | -0.156 V | -0.184 V | -0.178 V | limiter |
 | limiter_phase_margin, 1 / 500 uA | at least 45 deg | 89.7 / 56.7 deg | 89.5 / 49.0 deg | 89.8 / 64.8 deg | limiter_ac |
-| booster_stress (project) | at most 3.6 V | 3.519 V | 3.552 V | 3.548 V | booster_stress |
-| slow_start, 5 Hz (project) | at least 3.3 V | 3.844 V | 4.137 V | 3.345 V | booster_slow |
+| booster_stress (project) | at most 3.6 V | 3.548 V | 3.571 V | 3.576 V | booster_stress |
+| slow_start, 5 Hz (project) | at least 3.3 V | 3.972 V | 4.236 V | 3.455 V | booster_slow |
 | ldo_regulation, 2.7 to 3.6 V, 0 and 500 uA | 1.164 to 1.236 V | 1.2001 to 1.2002 V | 1.2001 to 1.2002 V | 1.1997 to 1.2002 V | ldo_dc |
 | ldo_phase_margin, 0 / 500 uA | at least 45 deg | 59.8 / 57.8 deg | 64.5 / 60.5 deg | 52.9 / 54.8 deg | ldo_ac |
 | ldo_phase_margin_light, 5 / 200 uA (project) | at least 45 deg | 63.9 / 61.1 deg | 68.0 / 63.6 deg | 57.8 / 58.0 deg | ldo_ac |
 | ldo_light_step, 0 to 12 uA (project) | 1.176 to 1.224 V | 1.1849 to 1.2186 V | 1.1838 to 1.2189 V | 1.1851 to 1.2186 V | ldo_step |
 | ldo_ramp, 200 uA over 100 us (project) | 1.176 to 1.224 V | 1.1874 to 1.2041 V | 1.1868 to 1.2030 V | 1.1872 to 1.2045 V | ldo_step |
 | ldo_step_floor / ldo_step_peak, 500 uA (project) | 1.05 V / 1.32 V | 1.1167 / 1.2692 V | 1.1004 / 1.2781 V | 1.1284 / 1.2643 V | ldo_step |
+| ctrl_clocks_to_ready, controller view (project) | exactly 22 | 22 | 22 | 22 | ctrl_sequence |
 | standby_current | at most 1.5 uA | 0.632 uA | | | standby |
 | active_quiescent (stretch) | at most 15 uA | 6.89 uA | | | active |
 | model_agreement, time from 0 V to turn-on | at most 10% | 0.88% (60.72 ms model, 61.26 ms transistors) | | | model |
@@ -111,28 +115,23 @@ monitor. Rows that miss or are not measured stand in signoff/pending.
 | flow setup / hold slack, slow corner | at least 0 ns | 24,413 / 0.368 ns | | | flow |
 | flow setup / hold slack, fast corner | at least 0 ns | 24,414 / 0.098 ns | | | flow |
 
-In the same run the loaded tt system run took 90,189 accepted time points (the plan's budget is
-60k). Its deck from the CI run of c1aac91, run again outside signoff under /usr/bin/time while
-about eight other decks ran on the machine, took 775 CPU-s user and 3 s system. The unloaded tt
-system run took 75,735 points, the loaded ss_cold run 115,683 and the burst run 107,779. A trim
-run took 13,344 to 17,270 points (budget 10k). The whole run took 2,178 s on 8 cores and 254
-CPU-minutes (15,168 s user and 102 s system, as `.ci/run` printed), over the 200 CPU-minutes and
-the 30 minutes it must fit (signoff/pending, ci_time). The trim runs took about 97 of them, the
-six system runs about 82, the three limiter runs 20 and the burst run 17. The clean-clone CI run
-of c1aac91, with the same points everywhere but in the limiter runs (reltol 1e-4 there), took
-1,945 s and 238 CPU-minutes, and that of 99bec1b (documents changed only, started 09:22 UTC),
-with the same points, took 2,604 s and 305 CPU-minutes, and that of 84530b1 (comments in three
-benches and the configuration, started 10:09 UTC), with the same points and figures, took 2,718
-s and 320 CPU-minutes: the machine's speed varied between the runs (doc/failures.rst, "Solver
-tolerance and threads"). The clean-clone CI run of 87e965a, before the monitor's DAC switches
-were merged and the LDO's rate feedback was added, took 3,348 s and 409 CPU-minutes, 48 of them
-in three trim seeds whose LDO cycled. signoff starts the runs in the order of the rows (the
-locked ones first), so the limiter and model runs start after the trim runs.
+In the same run the loaded tt system run took 90,891 accepted time points (the plan's budget is
+60k), the unloaded tt system run 76,165, the loaded ss_cold run 113,242 and the burst run
+108,410. A trim run took 13,534 to 17,480 points (budget 10k), and a booster_charge run 45,264
+(ff_hot) to 79,396 (ss_cold). The whole run took 3,239 s on 8 cores and 380 CPU-minutes (22,669
+s user and 153 s system, as `.ci/run` printed), over the 200 CPU-minutes and the 30 minutes it
+must fit (signoff/pending, ci_time). Summed over the run folders, the trim runs took about 134
+minutes, the six system runs about 115, the burst run 26, the three limiter runs 26, the nine
+booster_charge runs 20 and the 60 booster_trip runs 4. The trim and system runs took the same
+points as in the clean-clone CI run of 94103be (254 CPU-minutes, trim about 97 minutes and
+system about 82), so most of the rise is the machine's speed, which has varied by up to a third
+between runs (doc/failures.rst, "Solver tolerance and threads"). signoff starts the runs in the
+order of the rows (the locked ones first), so the limiter and model runs start after the trim
+runs.
 
 The design review's hold-release case (`make hold-release`, outside CI) and the turn-off before
-trim (`make untrimmed`, outside CI) are recorded in doc/design_review.rst and doc/datasheet.rst.
-Earlier runs named in the documents (41a1cb6, 0d12245, c1f35e1, 85cb1b3 and c15c032) were made
-on the trees of an earlier session's commits, whose changes arrived together in commit 33f18f1.
+trim (`make untrimmed`, outside CI) are recorded in doc/design_review.rst and doc/datasheet.rst,
+which also says where its older records come from.
 
 ## Planted faults
 
@@ -146,7 +145,7 @@ each must turn a passing check into a failing one.
 | monitor divider tap drawn on the 20th bottom unit | divider_tap.patch (layout) | lvs, in signoff/monitor.toml | `signoff run signoff/monitor.toml`: fault caught by LVS |
 | controller trial bit never cleared | logic_trial_bit.patch | logic_bench | the testbench reported 1 failure (trim_code: the search ended away from the best code) |
 
-The CI run of 94103be caught all four: faults 3 of 3 in signoff/boult.toml and 1 of 1 in
+The CI run of 158c65f caught all four: faults 3 of 3 in signoff/boult.toml and 1 of 1 in
 signoff/monitor.toml.
 
 ## Controller sequence
@@ -182,7 +181,7 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
   to every transistor of the xschem leaf cells by the rule of the hand-written blocks (0.34 um
   outer strips, 0.38 um inner strips shared by two fingers).
 - CLK starts only when SW_ON rises, the system bench stops it at READY (the controller changes
-  no output after READY), and every bench prints its accepted time points. The unloaded
+  no output after READY), and every transient bench prints its accepted time points. The unloaded
   system run ends at the 3.3 V crossing, and the loaded one 20 ms after READY.
 - The trim bench powers up from 0 V with uic, settles at 3.05 V and rises at 0.2 V/ms through
   the turn-on to 3.20 V. It then holds the storage node at 3.10 V, inside the hysteresis
