@@ -27,7 +27,6 @@ Vcb4b CB4B 0 0
 Xbooster GENP GENN CA1T CA2B CA2T CA3B CA3T CA4B CA4T CB1T CB2B CB2T CB3B CB3T CB4B CB4T VSTORE 0 booster
 
 .control
-* A failed measure keeps the value it had, so each is preset to a -1 V trip, which fails.
 let diode_min = 1
 let charge_min = 1
 
@@ -40,6 +39,7 @@ foreach level 1.0 2.0 3.0 3.6
     alter ven dc = $enable
     dc vtop -0.1 0.2 2m
     let half = $level / 2
+    * A failed measure keeps the value it had, so each trip is preset to -1 V, which fails.
     let diode_a_v = -1
     let diode_b_v = -1
     meas dc diode_a_v when v(xbooster.out_a)=$&half fall=1
