@@ -25,9 +25,9 @@ A shunt limiter holds the storage node near 3.5 V.
 Where the figures come from
 ---------------------------
 
-Commits 41a1cb6, 0d12245, c1f35e1, 85cb1b3 and c15c032, named in these documents, are not in
-this history. Their changes arrived together in commit 33f18f1, with a change of solver options
-(doc/failures.rst), and the CI runs named after them were run on those commits' trees.
+Some figures below were taken on trees whose changes arrived together in commit 33f18f1, with a
+change of solver options (doc/failures.rst). Those trees are not commits of this history, so
+they are named here as trees before 33f18f1.
 
 Every figure below names its source. Transistor figures come from one clean-clone CI run
 (``.ci/run`` on 8 cores with an empty HOME) unless a row says otherwise:
@@ -320,7 +320,7 @@ The untrimmed turn-off over the seeds comes from ``make untrimmed``, the trim be
 held low so that the controller never calibrates, run outside CI. The extracted monitor widens
 the hysteresis against the schematic (turn-on 9 mV higher, turn-off 17 mV lower at tt), and the
 trim rows of CI 158c65f were taken on the schematic. A nominal tt trim run on the extracted
-monitor, on the working tree that became commit 0d12245 (before the DAC switches were merged),
+monitor, on a tree before 33f18f1 (before the DAC switches were merged),
 gave a trimmed turn-off of 2.776 V against 2.795 V on the schematic.
 
 Model
@@ -373,7 +373,7 @@ at 3.2 V the charge per cycle had not settled after the four held cycles.
 The long records run on the model, outside CI. ``make charge-record`` charges the storage node
 from 0 V for 40 cycles at 5, 20 and 100 Hz and 1.2 and 1.5 V amplitude, and ``make efficiency``
 sweeps the load at 1.2 V and 100 Hz. Both tables below were made by scripts/model_record.tcl
-from the fit of the ``signoff sim`` run on the working tree before 0d12245, whose fitted
+from the fit of the ``signoff sim`` run on a tree before 33f18f1, whose fitted
 limiter onset, thresholds and quiescent current the CI run of c1aac91 printed again to the
 digits above; they were not redrawn from its fit.
 
@@ -442,8 +442,8 @@ Noise
 -----
 
 ngspice has no periodic noise analysis, so the noise of the clocked comparator is an estimate
-from .noise (``make noise``, tb/monitor_noise.sp, run on the working tree that became commit
-0d12245). The comparator and its bias are held at their
+from .noise (``make noise``, tb/monitor_noise.sp, run on a tree before commit
+33f18f1). The comparator and its bias are held at their
 trip point by a DC loop that is open above a few mHz, and the input-referred noise is
 integrated from 1 Hz to 10 kHz, since each trial is read about two clocks after it is set.
 The rhigh resistors of the bias are in that run, but whether the kit's rhigh model makes noise

@@ -47,8 +47,8 @@ of the landing that closed the corners.
        200 uA load on from READY.
      - Burst bench, and the listed case ``make review-load`` (tb/review_load.sp, outside CI):
        the storage node precharged to 3.2 V, 300 uA drawn either from the turn-on crossing or
-       from READY. At tt on the schematic (run on the working tree that became commit
-       0d12245), with the load from the crossing READY rose 0.715 ms after it, the node was
+       from READY. At tt on the schematic (run on a tree before commit
+       33f18f1), with the load from the crossing READY rose 0.715 ms after it, the node was
        already at 2.72 V, below the trimmed turn-off, and the switch opened 0.11 ms later at
        2.717 V, so there was no trimmed on-time. With the same load from READY the switch
        opened at the trimmed 2.796 V, 0.69 ms after READY.

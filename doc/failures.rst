@@ -304,7 +304,7 @@ Controller sequence table one clock long
 
 Extracted comparator pulses COMP at power-up
    The first run of tb/monitor_threshold.sp on the extracted monitor (signoff run of
-   signoff/monitor.toml on the working tree that became 0d12245) gave a turn-on of 1.475 V at
+   signoff/monitor.toml on a tree before 33f18f1) gave a turn-on of 1.475 V at
    ss_cold. While the bench powers the storage node up at 150 V/ms, the comparator passes a 2 us
    pulse to COMP near 1.35 V, before its bias has settled. The schematic, which has no junction
    areas, shows no such pulse. The bench now takes its crossings from the start of its ramp, and
@@ -313,7 +313,7 @@ Extracted comparator pulses COMP at power-up
 Extracted monitor widens the hysteresis
    On the extracted monitor at tt the turn-on rose from 3.152 to 3.161 V and the untrimmed
    turn-off fell from 2.795 to 2.777 V against the schematic (signoff sim of monitor_threshold on
-   the working tree that became 0d12245).
+   a tree before 33f18f1).
    The divider units extract with the drawn sizes, so the shift is the comparator's delay on
    the 0.2 and 1 V/ms ramps, which grows with the drain and source junctions that the xschem
    cells lack. The trimmed turn-off of a nominal tt trim run fell from 2.795 to 2.776 V, so the
@@ -323,7 +323,7 @@ Extracted monitor too slow for the CI budget
    With the monitor's layout key in signoff/boult.toml, a nominal tt trim run took 31,042 points
    and 684 CPU-s. A slower power-up (80 us instead of 20 us) brought it to 28,856 points and
    621 CPU-s, against 24,909 points and 459 CPU-s for the same run on the schematic (signoff
-   sim on the working tree that became 0d12245, one thread each, on a shared machine). Over the 60 trim runs that is about 160
+   sim on a tree before 33f18f1, one thread each, on a shared machine). Over the 60 trim runs that is about 160
    CPU-minutes more, which would take CI past its 120 minutes. The system-level benches
    therefore still simulate the monitor's schematic, the monitor's own row is judged on the
    extraction in signoff/monitor.toml, and the trim rows on the extracted monitor stand in
@@ -349,7 +349,7 @@ Held-level booster benches too slow
 
 Seeded project row fell back to tt
    vout_peak_trim was given the trim bench's 20 seeds to drop its three unseeded runs, and the
-   CI run of 0d12245 then judged it at tt only, since signoff takes seeds at the typical corner
+   CI run of a tree before 33f18f1 then judged it at tt only, since signoff takes seeds at the typical corner
    unless the row lists its corners. The row now lists all three corners, so it is judged on the
    same 60 seeded runs as the threshold rows, and it shares their two stopped ss_cold runs.
 
@@ -382,9 +382,9 @@ CAL released with HOLD on the timeout
    f3444a9.
 
 Controller edges stopped the trim runs
-   In the CI runs of ee56e9d and 0d12245 the ss_cold trim seeds 14 and 19 stopped with "timestep
-   too small" at controller output edges (0.858 and 0.888 ms), and the project's CI of c1f35e1
-   failed in the boult sign-off after 6,549 s (the printed tail does not show which item, so that
+   In the CI runs of ee56e9d and of a later tree before 33f18f1 the ss_cold trim seeds 14 and 19
+   stopped with "timestep too small" at controller output edges (0.858 and 0.888 ms), and the
+   project's CI of the next such tree failed in the boult sign-off after 6,549 s (the printed tail does not show which item, so that
    these stops caused it is an inference). The likely cause, not shown, is that the dac_bridge
    gives a straight 2 ns ramp between two breakpoints, the step can grow inside it, and Newton
    crosses a rail buffer's switching point in one step. Each bridge output now reaches
@@ -392,11 +392,12 @@ Controller edges stopped the trim runs
    ``signoff sim signoff/boult.toml trim --corner ss_cold --samples 20`` on the working tree all 20
    ss_cold seeds ran through, 14 and 19 among them: v_on 3.1348 to 3.1646 V, trimmed v_off 2.7838
    to 2.8013 V, VOUT peak 1.1985 to 1.2048 V. The rounded edges cost points: seeds 1 and 2 took
-   28,116 and 36,841 points against 24,915 and 33,633 before (the same sim on c1f35e1), 200 to
+   28,116 and 36,841 points against 24,915 and 33,633 before (the same sim on the tree before), 200 to
    430 more at every controller edge. To pay for them the trim run now ends 10 us after the
    trimmed turn-off instead of at 2.6 ms, since the switch opening and the fall of VOUT behind it
-   bear on no figure. In the clean-clone CI run of 85cb1b3 all 60 trim seeds ran through, with
-   26,580 to 36,153 points a run, and the whole CI took 951 CPU-minutes against 887 for 0d12245.
+   bear on no figure. In the clean-clone CI run of the tree with this change (before 33f18f1) all
+   60 trim seeds ran through, with 26,580 to 36,153 points a run, and the whole CI took 951
+   CPU-minutes against 887 for the tree without it.
 
 Solver tolerance and threads
    Every ngspice run evaluated the kit's compiled devices on two OpenMP threads, ngspice's
@@ -413,7 +414,7 @@ Solver tolerance and threads
    16,482 points and gave v_on 3.1621 and 3.1548 V and trimmed v_off 2.8010 and 2.7980 V, within
    0.03 mV of a run at reltol 1e-3 with abstol 1e-13 and chgtol 1e-16 (28,378 and 29,318
    points). In ``signoff sim`` of the system and limiter benches at reltol 3e-4 the unloaded tt
-   system run took 46,521 points (76,702 at 1e-4 in the CI run of 85cb1b3) with the same figures
+   system run took 46,521 points (76,702 at 1e-4 in a CI run of a tree before 33f18f1) with the same figures
    (7 cycles, node floor -0.163 V), and the loaded ff_hot run 50,345 points with t_ready 0.706 ms
    and a 0.208% output error (0.708 ms and 0.209% at 1e-4). With these figures every configuration
    was first moved to reltol 3e-4, and in the clean-clone CI run of 33f18f1 (stopped by hand
