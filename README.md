@@ -60,7 +60,7 @@ From a fresh clone:
 | Command | What it does |
 |---|---|
 | `make main` | builds the leaf netlists and the controller, then runs the whole macro at tt from empty storage through calibration and regulation, and prints its figures |
-| `make test` | builds everything, runs the measurement tests and `signoff run` on every configuration in signoff/, and prints the pending list (this is what `.ci/run` calls) |
+| `make test` | builds everything, runs the measurement tests and `signoff run` on every configuration in signoff/, prints the pending list, and then repeats the failure lines of any failed step (each step's output is also in build/tests/); this is what `.ci/run` calls |
 | `make layout` | draws the storage monitor with Magic (layout/monitor.tcl) into build/layout/monitor.gds; `make layout-figure` also redraws doc/fig/monitor_layout.png |
 | `make logic` | runs the controller's self-checking testbench and its Icarus reset test |
 | `make flow` | takes the controller through the stock OpenROAD flow (flow/flow.tcl) and prints routing violations and slack at the slow and fast corners |
