@@ -392,12 +392,12 @@ Controller edges stopped the trim runs
    ``signoff sim signoff/boult.toml trim --corner ss_cold --samples 20`` on the working tree all 20
    ss_cold seeds ran through, 14 and 19 among them: v_on 3.1348 to 3.1646 V, trimmed v_off 2.7838
    to 2.8013 V, VOUT peak 1.1985 to 1.2048 V. The rounded edges cost points: seeds 1 and 2 took
-   28,116 and 36,841 points against 24,915 and 33,633 before (the same sim on the tree before), 200 to
+   28,116 and 36,841 points against 24,915 and 33,633 before (the same sim on the tree whose CI failed), 200 to
    430 more at every controller edge. To pay for them the trim run now ends 10 us after the
    trimmed turn-off instead of at 2.6 ms, since the switch opening and the fall of VOUT behind it
    bear on no figure. In the clean-clone CI run of the tree with this change (before 33f18f1) all
    60 trim seeds ran through, with 26,580 to 36,153 points a run, and the whole CI took 951
-   CPU-minutes against 887 for the tree without it.
+   CPU-minutes against 887 for an earlier tree without it.
 
 Solver tolerance and threads
    Every ngspice run evaluated the kit's compiled devices on two OpenMP threads, ngspice's
