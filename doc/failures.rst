@@ -328,6 +328,8 @@ Extracted monitor too slow for the CI budget
    therefore still simulate the monitor's schematic, the monitor's own row is judged on the
    extraction in signoff/monitor.toml, and the trim rows on the extracted monitor stand in
    signoff/pending. The power-up stays at 20 us, since it made no difference on the schematic.
+   That traded a drawn block's extraction for CPU time, which the project does not allow, so
+   signoff/boult.toml gives the monitor its layout key again and CI's time stands in ci_time.
 
 Booster model as a charge per cycle falling with VSTORE
    The first model gave the booster a charge per generator cycle that fell linearly with the
@@ -608,3 +610,19 @@ Booster stalled on mismatch
    - More pull-down (1.5 times the sink current, a 100 um switch, or a 2:3 ratio with an 18:8
      pair) took only 10 to 15 mV off the stress at ss_cold, and slow_start fell to 3.389 V at
      ff_hot.
+
+ngspice writes past a state vector with the controller's bridges
+   With the monitor's layout key back in signoff/boult.toml, ``signoff sim signoff/boult.toml
+   trim --corner tt --samples 8`` aborted 7 of 8 runs with "corrupted size vs. prev_size" after
+   the run's last point. The same deck run by hand in another folder ran through. valgrind
+   shows 4 invalid 8-byte writes just past a calloc'd block at the start of the transient, in
+   the schematic trim deck and the ctrl_sequence deck too, and 1 to 3 in a ten-line deck with
+   one adc_bridge or dac_bridge under ``maxord=1``; none with ``maxord=2``, none without XSPICE
+   devices. ngspice's code-model allocator grows only maxord + 2 state vectors, which is the
+   likely cause (not traced to the overrunning copy). Backward Euler is needed (see above), so
+   the Makefile exports ``GLIBC_TUNABLES=glibc.malloc.mmap_threshold=4096``: a block of 4 KiB or
+   more then lies on pages of its own and the overrun lands in their unused tail. The deck that
+   aborted ran through with it in 188 s against 173 s. This contains the defect and does not
+   mend it; the item stands in signoff/pending (ngspice_state_overflow). The project's CI of
+   c1c3024, which failed in a step its printed tail did not name, may have met this abort; that
+   is an inference.

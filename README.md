@@ -40,9 +40,9 @@ The storage monitor is drawn (layout/monitor.tcl, 152 x 298 um, below). The scri
 63 divider units, the 55 trim DAC units and the comparator's pair and mirror in common-centroid
 arrays. signoff/monitor.toml judges the drawn monitor on its own: the kit's DRC, LVS against
 spice/monitor.spice, capacitance extraction, and the turn-on threshold of the extracted monitor
-at the three corners (row monitor_turn_on). The whole-macro benches of signoff/boult.toml still
-simulate the monitor's schematic, because the extracted monitor costs about a third more CPU
-time per trim run than CI has room for (see doc/failures.rst and signoff/pending).
+at the three corners (row monitor_turn_on). signoff/boult.toml gives the monitor the same
+layout key, so every whole-macro bench simulates the extracted monitor. That costs about a
+third more CPU time per trim run, and CI's time stands in signoff/pending (ci_time).
 
 ![Storage monitor layout](doc/fig/monitor_layout.png)
 
@@ -73,8 +73,10 @@ From a fresh clone:
 Every figure below comes from the clean-clone CI run of commit 158c65f (`.ci/run` on 8 cores,
 empty HOME, CI=true, started 04:56 UTC on 2026-12-26), which passed: boult SIGNOFF PASS (38 of
 38 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 173 of 173. All 60 trim seeds and
-all 9 booster seeds ran through in it. The whole-macro rows are on the schematic, with the leaf
-cells' junction areas, and monitor_turn_on is on the extracted monitor. Rows that miss or are
+all 9 booster seeds ran through in it. In that run the whole-macro rows were on the
+schematic, with the leaf cells' junction areas, and monitor_turn_on on the extracted monitor;
+the whole-macro benches have simulated the extracted monitor since, and no table here comes
+from such a run yet. Rows that miss or are
 not measured stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -177,6 +179,13 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
   device retries from the diverged iterate (see doc/failures.rst). Backward Euler at trtol 1
   costs two to five times the points, so the system, burst and trim runs exceed the plan's
   point budgets.
+- Under maxord=1, ngspice 45 writes a few doubles past a state vector at the first time point
+  of every run that holds the controller's bridges (valgrind shows it in a ten-line deck with
+  one adc_bridge). The Makefile therefore exports
+  `GLIBC_TUNABLES=glibc.malloc.mmap_threshold=4096`, so that the overrun falls into the unused
+  tail of a mapped page instead of the next heap block. Without it, 7 of 8 tt trim runs on the
+  extracted monitor aborted with "corrupted size vs. prev_size". Run the benches through make,
+  or export the same variable, since signoff passes the environment to ngspice.
 - The kit's MOS symbols write no junction areas, so scripts/netlist.tcl adds as, ad, ps and pd
   to every transistor of the xschem leaf cells by the rule of the hand-written blocks (0.34 um
   outer strips, 0.38 um inner strips shared by two fingers).
