@@ -318,9 +318,9 @@ Electrical characteristics
 
 The untrimmed turn-off over the seeds comes from ``make untrimmed``, the trim bench with RST_N
 held low so that the controller never calibrates, run outside CI. The extracted monitor widens
-the hysteresis against the schematic (turn-on 9 mV higher, turn-off 17 mV lower at tt). The
-trim rows of CI 158c65f were taken on the schematic; the sign-off has simulated the extracted
-monitor in every whole-macro bench since, and no table here comes from such a run yet. A nominal tt trim run on the extracted
+the hysteresis against the schematic (turn-on 9 mV higher, turn-off 17 mV lower at tt), and the
+trim rows of CI 158c65f were taken on the schematic. The trim bench on the extracted monitor
+fails at present (doc/failures.rst, "Extracted monitor in the trim bench"). A nominal tt trim run on the extracted
 monitor, on a tree before 33f18f1 (before the DAC switches were merged),
 gave a trimmed turn-off of 2.776 V against 2.795 V on the schematic.
 

@@ -40,9 +40,10 @@ The storage monitor is drawn (layout/monitor.tcl, 152 x 298 um, below). The scri
 63 divider units, the 55 trim DAC units and the comparator's pair and mirror in common-centroid
 arrays. signoff/monitor.toml judges the drawn monitor on its own: the kit's DRC, LVS against
 spice/monitor.spice, capacitance extraction, and the turn-on threshold of the extracted monitor
-at the three corners (row monitor_turn_on). signoff/boult.toml gives the monitor the same
-layout key, so every whole-macro bench simulates the extracted monitor. That costs about a
-third more CPU time per trim run, and CI's time stands in signoff/pending (ci_time).
+at the three corners (row monitor_turn_on). The whole-macro benches of signoff/boult.toml still
+simulate the monitor's schematic: on the extracted monitor the trim bench fails (a COMP pulse
+during power-up at ss_cold, and a search that ends at code 0 on most seeds), which is open
+design work (signoff/pending, monitor_extracted_trim; doc/failures.rst).
 
 ![Storage monitor layout](doc/fig/monitor_layout.png)
 
@@ -73,10 +74,8 @@ From a fresh clone:
 Every figure below comes from the clean-clone CI run of commit 158c65f (`.ci/run` on 8 cores,
 empty HOME, CI=true, started 04:56 UTC on 2026-12-26), which passed: boult SIGNOFF PASS (38 of
 38 spec items, faults 3 of 3), monitor SIGNOFF PASS, tests 173 of 173. All 60 trim seeds and
-all 9 booster seeds ran through in it. In that run the whole-macro rows were on the
-schematic, with the leaf cells' junction areas, and monitor_turn_on on the extracted monitor;
-the whole-macro benches have simulated the extracted monitor since, and no table here comes
-from such a run yet. Rows that miss or are
+all 9 booster seeds ran through in it. The whole-macro rows are on the schematic, with the leaf
+cells' junction areas, and monitor_turn_on is on the extracted monitor. Rows that miss or are
 not measured stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
