@@ -1,13 +1,5 @@
 TCLSH ?= tclsh
 
-# ngspice 45 writes past a state vector at the first time point of every transient run that
-# holds XSPICE devices (the controller's bridges) under maxord=1 (valgrind, doc/failures.rst).
-# Its code-model allocator grows only maxord + 2 state vectors, which is the likely cause; the
-# overrunning copy was not traced. Whether the heap then aborts depends on its layout. With every
-# allocation of 4 KiB or more mapped on pages of its own, the few doubles written past the end
-# fall into the page's unused tail. This contains the defect; it does not mend it.
-export GLIBC_TUNABLES := glibc.malloc.mmap_threshold=4096
-
 .PHONY: all netlist ctrl main test crossings layout layout-figure flow logic noise review-load hold-release untrimmed charge-record efficiency figures clean
 
 all: netlist ctrl layout

@@ -617,17 +617,18 @@ ngspice writes past a state vector with the controller's bridges
    the schematic trim deck and the ctrl_sequence deck too, and 1 to 3 in a ten-line deck with
    one adc_bridge or dac_bridge under ``maxord=1``; none with ``maxord=2``, none without XSPICE
    devices. ngspice's code-model allocator grows only maxord + 2 state vectors, which is the
-   likely cause (not traced to the overrunning copy). Backward Euler is needed (see above), so
-   the Makefile exports ``GLIBC_TUNABLES=glibc.malloc.mmap_threshold=4096``: a block of 4 KiB or
-   more then lies on pages of its own and the overrun lands in their unused tail. The deck that
-   aborted ran through with it in 188 s against 173 s. This contains the defect and does not
-   mend it; the item stands in signoff/pending (ngspice_state_overflow). The project's CI of
+   likely cause (not traced to the overrunning copy). Backward Euler is needed (see above). The
+   Makefile then exported ``GLIBC_TUNABLES=glibc.malloc.mmap_threshold=4096``, so that a block
+   of 4 KiB or more lies on pages of its own; the deck that aborted ran through with it in 188 s
+   against 173 s, but in ``.ci/run`` of 6537b37 the tt ctrl_sequence run stopped with a
+   segmentation fault at its start, so it was taken out. Nothing contains the defect now; it
+   stands in signoff/pending (ngspice_state_overflow). The project's CI of
    c1c3024, which failed in a step its printed tail did not name, may have met this abort; that
    is an inference.
 
 Extracted monitor in the trim bench
    The monitor's layout key was put back in signoff/boult.toml, and ``.ci/run`` of that commit
-   (0b87d7d, with the overrun contained, see above) was stopped by hand once 28 trim runs had ended (all
+   (0b87d7d, with the mmap threshold above) was stopped by hand once 28 trim runs had ended (all
    20 at tt, ss_cold seeds 1 to 8). The six system runs and the burst run had finished, and gave
    t_ready 0.703 to 0.766 ms, an output error of 0.19 to 0.22%, 6 to 9 cycles to 3.3 V and a node floor
    of -0.251 V at worst, like the schematic. The trim bench did not hold. ss_cold seed 7 gave no

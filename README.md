@@ -180,11 +180,9 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
   point budgets.
 - Under maxord=1, ngspice 45 writes a few doubles past a state vector at the first time point
   of every run that holds the controller's bridges (valgrind shows it in a ten-line deck with
-  one adc_bridge). The Makefile therefore exports
-  `GLIBC_TUNABLES=glibc.malloc.mmap_threshold=4096`, so that the overrun falls into the unused
-  tail of a mapped page instead of the next heap block. Without it, 7 of 8 tt trim runs on the
-  extracted monitor aborted with "corrupted size vs. prev_size". Run the benches through make,
-  or export the same variable, since signoff passes the environment to ngspice.
+  one adc_bridge). Whether a run then aborts depends on the heap's layout: 7 of 8 tt trim runs
+  on the extracted monitor aborted with "corrupted size vs. prev_size". It is not mended
+  (signoff/pending, ngspice_state_overflow).
 - The kit's MOS symbols write no junction areas, so scripts/netlist.tcl adds as, ad, ps and pd
   to every transistor of the xschem leaf cells by the rule of the hand-written blocks (0.34 um
   outer strips, 0.38 um inner strips shared by two fingers).
