@@ -1,8 +1,12 @@
 TCLSH ?= tclsh
 
-.PHONY: all netlist ctrl main test crossings layout layout-figure flow logic noise review-load hold-release untrimmed charge-record efficiency figures clean
+# Every ngspice run loads a calloc with slack after each block, since ngspice 45 writes past a
+# state vector at the start of each transient that holds XSPICE bridges (scripts/ngspice_pad.c)
+SPICE := LD_PRELOAD=$(CURDIR)/build/lib/ngspice_pad.so
 
-all: netlist ctrl layout
+.PHONY: all netlist ctrl pad main test crossings layout layout-figure flow logic noise review-load hold-release untrimmed charge-record efficiency figures clean
+
+all: netlist ctrl pad layout
 
 netlist:
 	$(TCLSH) scripts/netlist.tcl
@@ -10,14 +14,17 @@ netlist:
 ctrl:
 	$(TCLSH) scripts/ctrl.tcl
 
+pad:
+	$(TCLSH) scripts/pad.tcl
+
 main: all
-	$(TCLSH) scripts/main.tcl
+	$(SPICE) $(TCLSH) scripts/main.tcl
 
 test: all
-	$(TCLSH) scripts/test.tcl
+	$(SPICE) $(TCLSH) scripts/test.tcl
 
 crossings: all
-	$(TCLSH) scripts/crossings.tcl
+	$(SPICE) $(TCLSH) scripts/crossings.tcl
 
 layout:
 	$(TCLSH) scripts/layout.tcl
@@ -32,22 +39,22 @@ logic:
 	$(TCLSH) scripts/logic.tcl
 
 noise: all
-	$(TCLSH) scripts/records.tcl noise
+	$(SPICE) $(TCLSH) scripts/records.tcl noise
 
 review-load: all
-	$(TCLSH) scripts/records.tcl review-load
+	$(SPICE) $(TCLSH) scripts/records.tcl review-load
 
 hold-release: all
-	$(TCLSH) scripts/records.tcl hold-release
+	$(SPICE) $(TCLSH) scripts/records.tcl hold-release
 
 untrimmed: all
-	$(TCLSH) scripts/records.tcl untrimmed
+	$(SPICE) $(TCLSH) scripts/records.tcl untrimmed
 
 charge-record: all
-	$(TCLSH) scripts/records.tcl charge-record
+	$(SPICE) $(TCLSH) scripts/records.tcl charge-record
 
 efficiency: all
-	$(TCLSH) scripts/records.tcl efficiency
+	$(SPICE) $(TCLSH) scripts/records.tcl efficiency
 
 figures:
 	$(TCLSH) scripts/figures.tcl $(RUN)

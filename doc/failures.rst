@@ -609,22 +609,29 @@ Booster stalled on mismatch
      pair) took only 10 to 15 mV off the stress at ss_cold, and slow_start fell to 3.389 V at
      ff_hot.
 
-ngspice writes past a state vector with the controller's bridges
+ngspice state overrun
    With the monitor's layout key back in signoff/boult.toml, ``signoff sim signoff/boult.toml
    trim --corner tt --samples 8`` aborted 7 of 8 runs with "corrupted size vs. prev_size" after
-   the run's last point. The same deck run by hand in another folder ran through. valgrind
-   shows 4 invalid 8-byte writes just past a calloc'd block at the start of the transient, in
-   the schematic trim deck and the ctrl_sequence deck too, and 1 to 3 in a ten-line deck with
-   one adc_bridge or dac_bridge under ``maxord=1``; none with ``maxord=2``, none without XSPICE
-   devices. ngspice's code-model allocator grows only maxord + 2 state vectors, which is the
-   likely cause (not traced to the overrunning copy). Backward Euler is needed (see above). The
-   Makefile then exported ``GLIBC_TUNABLES=glibc.malloc.mmap_threshold=4096``, so that a block
-   of 4 KiB or more lies on pages of its own; the deck that aborted ran through with it in 188 s
-   against 173 s, but in ``.ci/run`` of 6537b37 the tt ctrl_sequence run stopped with a
-   segmentation fault at its start, so it was taken out. Nothing contains the defect now; it
-   stands in signoff/pending (ngspice_state_overflow). The project's CI of
-   c1c3024, which failed in a step its printed tail did not name, may have met this abort; that
-   is an inference.
+   the run's last point, and the project's CI of 9a26859 failed on a segmentation fault at the
+   start of the tt ctrl_sequence run, which ran through here. valgrind shows invalid 8-byte
+   writes just past a calloc'd block at the first time point of every transient with XSPICE
+   bridges under ``maxord=1``, and none with ``maxord=2`` or without XSPICE devices. ngspice's
+   public source (CKTsetup, cm_analog_alloc and DCtran, read in the public repository, not in
+   the installed build) gives the cause. The setup allocates state vectors 0 to 3, the
+   code-model allocator grows only vectors 0 to maxord + 1, and the first time point copies the
+   whole state vector into vectors 2 and 3. Vector 3 keeps its setup size, so the copy runs past
+   it by every double the code models allocated (four for the three-input adc_bridge), into the
+   heap's chunk headers. Backward Euler is needed (see above).
+
+   A first containment, ``GLIBC_TUNABLES=glibc.malloc.mmap_threshold=4096`` in the Makefile,
+   let the aborted trim deck run through but crashed the tt ctrl_sequence run at its start in
+   ``.ci/run`` of 6537b37, so it was taken out. The fix is a calloc that every ngspice run
+   preloads (scripts/ngspice_pad.c), which returns 256 zeroed bytes more than asked for, so the
+   copy lands in the block's own slack. The tt ctrl_sequence run folder, copied into 40 folders
+   whose paths differ only in length, crashed in 4 of them (exit 139) as installed and in none
+   with the library, with the same 2906 points in every run that finished. The trim deck of tt
+   sample 1 on the extracted monitor aborted again as installed and ran through with it, as did
+   sample 2. tests/pad.test keeps the check under valgrind.
 
 Extracted monitor in the trim bench
    The monitor's layout key was put back in signoff/boult.toml, and ``.ci/run`` of that commit

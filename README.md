@@ -179,10 +179,13 @@ the comparator is cleared. The system must keep its load at 20 uA or less until 
   costs two to five times the points, so the system, burst and trim runs exceed the plan's
   point budgets.
 - Under maxord=1, ngspice 45 writes a few doubles past a state vector at the first time point
-  of every run that holds the controller's bridges (valgrind shows it in a ten-line deck with
-  one adc_bridge). Whether a run then aborts depends on the heap's layout: 7 of 8 tt trim runs
-  on the extracted monitor aborted with "corrupted size vs. prev_size". It is not mended
-  (signoff/pending, ngspice_state_overflow).
+  of every run that holds the controller's bridges, and whether the run then crashes depends on
+  the heap's layout, so on the folder it runs in. Every make target that runs ngspice therefore
+  preloads build/lib/ngspice_pad.so (scripts/ngspice_pad.c, built by `make pad`), a calloc that
+  leaves 256 bytes of slack after each block. A bench run by hand needs it too:
+  `LD_PRELOAD=$PWD/build/lib/ngspice_pad.so signoff sim signoff/boult.toml BENCH --corner tt`.
+  tests/pad.test runs valgrind on a small deck with an adc_bridge, which shows the overrun
+  without the library and no error with it (doc/failures.rst, "ngspice state overrun").
 - The kit's MOS symbols write no junction areas, so scripts/netlist.tcl adds as, ad, ps and pd
   to every transistor of the xschem leaf cells by the rule of the hand-written blocks (0.34 um
   outer strips, 0.38 um inner strips shared by two fingers).
