@@ -35,7 +35,9 @@ Every figure below names its source. Transistor figures come from one clean-clon
 - *CI 158c65f*: the clean-clone CI run of commit 158c65f (started 04:56 UTC on 2026-12-26,
   green in 3,239 s), read from its run folders and its table of values. It gives every
   whole-macro and block row, the trim rows over 60 seeds, the booster's mismatch rows and the
-  model section, and the plots below were drawn from it.
+  model section, and the plots below were drawn from it. The clean-clone CI run of faf05c4,
+  the first with the padded calloc that every ngspice run now loads, gave the same figures in
+  the tables below except the trimmed turn-off's typical value, 2.795 V.
 - *monitor, extracted*: the monitor_threshold runs of signoff/monitor.toml in the same CI run,
   on the drawn and extracted monitor.
 - *record untrimmed*: ``make untrimmed`` (``signoff sim records/records.toml trim_untrimmed
