@@ -37,7 +37,9 @@ Every figure below names its source. Transistor figures come from one clean-clon
   whole-macro and block row, the trim rows over 60 seeds, the booster's mismatch rows and the
   model section, and the plots below were drawn from it. The clean-clone CI run of faf05c4,
   the first with the padded calloc that every ngspice run now loads, gave the same figures in
-  the tables below except the trimmed turn-off's typical value, 2.795 V.
+  the table of electrical characteristics except the trimmed turn-off's typical value, 2.795 V.
+  The two trip rows, the extracted monitor's turn-off and supply current, and the model section
+  were not compared.
 - *monitor, extracted*: the monitor_threshold runs of signoff/monitor.toml in the same CI run,
   on the drawn and extracted monitor.
 - *record untrimmed*: ``make untrimmed`` (``signoff sim records/records.toml trim_untrimmed

@@ -637,8 +637,9 @@ ngspice state overrun
    the state allocator's realloc adds. With the library that tail lies in the zeroed slack, so
    the runs read zeros there. In the folders of the clean-clone CI run of faf05c4, tt trim seeds
    1 to 3 took 13,861, 14,898 and 14,012 points as installed against 13,871, 14,881 and 14,049
-   with the library (seed 4 took 14,499 both ways). The system, burst and booster_charge runs
-   took the same points as in the CI run of 158c65f.
+   with the library (seed 4 took 14,499 both ways). The loaded tt and ss_cold and the unloaded
+   tt system runs, the burst run and the fewest and most points of a booster_charge run were the
+   same as in the CI run of 158c65f.
 
 Extracted monitor in the trim bench
    The monitor's layout key was put back in signoff/boult.toml, and ``.ci/run`` of that commit

@@ -7,7 +7,10 @@
    transient copies the whole state vector into vector 3 as well, so the copy runs past the end
    of that block by every double the XSPICE models allocated (four for the controller's
    three-input adc_bridge). Every calloc here returns 256 zeroed bytes more than asked for, so
-   the copy lands in the block's own slack instead of the allocator's chunk headers. */
+   the copy lands in the block's own slack instead of the allocator's chunk headers. The same
+   allocator then grows vectors 0 to 2 by realloc into that zeroed slack, so the bridges' new
+   states start at zero instead of at whatever the heap held, which moves a trim run by a few
+   time points. */
 
 #define SLACK 256
 

@@ -133,8 +133,8 @@ runs.
 The clean-clone CI run of faf05c4, the first with the padded calloc (Simulation notes), was green
 in 3,069 s and 363 CPU-minutes (21,634 s user and 150 s system), with tests 175 of 175. It gave
 every figure of the table above to the digits shown except vout_peak_trim at tt, 1.2128 V, and
-the same points in the system, burst and booster_charge runs. Its trim runs took 13,560 to 17,573
-points, since the library also changes what the controller's bridges read at the start of a run
+the same point counts that the paragraph above gives for the system, burst and booster_charge
+runs. Its trim runs took 13,560 to 17,573 points, since the library also changes what the controller's bridges read at the start of a run
 (doc/failures.rst, "ngspice state overrun").
 
 The design review's hold-release case (`make hold-release`, outside CI) and the turn-off before
