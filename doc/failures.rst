@@ -651,6 +651,12 @@ Extracted monitor in the trim bench
    "Extracted comparator pulses COMP at power-up" above, not confirmed), so the storage node at READY lay above that
    "turn-on". The search ended at code 0 in 22 of the 27 runs with figures, against codes -3 to
    6 on the schematic, and the trimmed turn-off fell to 2.759 to 2.788 V (ss_cold seed 3 lowest,
-   limit 2.75 V) against 2.785 to 2.807 V. Neither cause was looked into. The key stays out
+   limit 2.75 V) against 2.785 to 2.807 V. Neither cause was looked into. With the key once
+   more and the padded calloc, ``.ci/run`` of cba04fe gave t_ready 0.703 to 0.766 ms in the
+   six system runs (schematic 0.705 to 0.768 ms) and the schematic's output error of 0.189 to
+   0.216%, and the 13 tt trim runs
+   that ended before it was stopped by hand met their rows (trimmed turn-off 2.766 to 2.788 V)
+   but ended at code 0 in 10 of them. It was stopped because a second run on the final commit
+   would not have ended within the time left, so the key came out again (revert of cba04fe). The key stays out
    until the comparator's power-up and the trim on the extracted monitor are mended, which is
    open in signoff/pending (monitor_extracted_trim).
